@@ -1,0 +1,19 @@
+umbra-gainlaw supply current at x = 9
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/gainlaw.sp
+.param ictl=90u code=32
+.include $ROOT/benches/fixture.inc
+vpd npd 0 dc 0
+
+.control
+set num_threads=1
+tran 20n 6u
+let ivdd = -i(vdd)
+let iload = i(vmout)
+meas tran idd avg ivdd from=4u to=6u
+meas tran iout avg iload from=4u to=6u
+let idd_ua = idd * 1e6
+let iout_ua = iout * 1e6
+print idd_ua iout_ua
+.endc
+.end

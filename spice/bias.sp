@@ -1,0 +1,73 @@
+* bias generator
+.subckt bias vdd vss iref pd pdb pb pc nb nc kd
+
+* reference, wide-swing cascoded diode
+* four unit-density halves of 3.92 units each so the unit sinks 10 uA * 0.255, w trimmed 0.2 % for the systematic offset
+xmr1 nr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=8 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmr2 nr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=8 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmr3 nr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=8 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmr4 nr nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=8 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmrc1 iref nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=2 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmrc2 iref nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=2 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmrc3 iref nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=2 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+xmrc4 iref nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=2 ad=1.1396 as=1.1396 pd=8.4392 ps=8.4392
+
+* nb follows iref through a pass switch so both can be clamped apart in power-down
+xmpass iref pdb nb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pc from an uncascoded nb sink
+* w/l of 0.22 sets about 0.5 to 0.7 V across every pmos unit
+xmpcs pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcd pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nc from a copy of the pc branch, so nc needs no cascode to start
+* quarter-width diode, about 0.4 to 0.55 V across every nmos unit
+xmncs nc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmncd nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up, iref spills into nc until the reference cascode conducts, off once settled
+xmsu iref iref nc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pb master, cascoded nmos unit into a wide-swing pmos diode
+xmpn1 pn1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpn2 pb nc pn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpp2 pb pc pp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp1 pp1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* kd, a seventh of a unit in a series stack, then an eighth in pmos
+* stack w tuned to 44.7 nA at tt
+xmks1 ks1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmks2 ks2 nb ks1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmks3 ks3 nb ks2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmks4 ks4 nb ks3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmks5 ks5 nb ks4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmks6 ks6 nb ks5 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmks7 ks7 nb ks6 vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmksc pk nc ks7 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkc1 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc2 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc3 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc4 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc5 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc6 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc7 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkc8 pk pc kp vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd1 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd2 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd3 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd4 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd5 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd6 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd7 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmkd8 kp pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmko1 ko pk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmko2 kd pc ko vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down clamps, minimum size
+xmcir iref pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcnb nb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcnc nc pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcpb pb pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcpc pc pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcpk pk pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
