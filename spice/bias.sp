@@ -15,10 +15,10 @@ xmrc4 iref nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=2 ad=1.1396 as=1.13
 * nb follows iref through a pass switch so both can be clamped apart in power-down
 xmpass iref pdb nb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pc from an uncascoded nb sink
-* w/l of 0.22 sets about 0.5 to 0.7 V across every pmos unit
-xmpcs pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpcd pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pc from an uncascoded sink of three units, for the same reason as pb
+* w/l of 0.22 a unit sets about 0.5 to 0.7 V across every pmos unit
+xmpcs pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcd pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * nc from a copy of the pc branch, so nc needs no cascode to start
 * quarter-width diode, about 0.4 to 0.55 V across every nmos unit
@@ -29,10 +29,24 @@ xmncd nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 xmsu iref iref nc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pb master, cascoded nmos unit into a wide-swing pmos diode
+* four unit branches in parallel, because pb carries about 5 pf of gates across the macro and
+* one unit slewed it for 6 us after power-down
 xmpn1 pn1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpn2 pb nc pn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpp2 pb pc pp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpnc1 pb nc pn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmppc1 pb pc pp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpp1 pp1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpn2 pn2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpnc2 pb nc pn2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmppc2 pb pc pp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp2 pp2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpn3 pn3 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpnc3 pb nc pn3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmppc3 pb pc pp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp3 pp3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpn4 pn4 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpnc4 pb nc pn4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmppc4 pb pc pp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp4 pp4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * kd, a seventh of a unit in a series stack, then an eighth in pmos
 * stack w tuned to 44.7 nA at tt

@@ -11,10 +11,16 @@ xpdo pcasout pcasout vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.4
 xnso nso nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsco pcasout nc nso vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* dump cascode gate, the same diode as pcasout
+xpdm pcasdump pcasdump vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnsm nsm nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnscm pcasdump nc nsm vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * cascoded diode on in
 * mains w=40 l=4 near weak inversion hold in 0.9 to 1.3 v below vdd, cascodes w=40 l=1
-xm0 d0 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xc0 in pcas d0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* diode w=37.88 sets the gain to 8.45, which centres the measured law error (design notes)
+xm0 d0 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=37.88 l=4 ad=10.99 as=10.99 pd=76.34 ps=76.34
+xc0 in pcas d0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=37.88 l=1 ad=10.99 as=10.99 pd=76.34 ps=76.34
 
 * eight output units
 xm1 d1 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -34,12 +40,25 @@ xc7 out pcasout d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=
 xm8 d8 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc8 out pcasout d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* while hold is high the units steer into vss, so their drains never charge to vdd
+xs1 vss pcasdump d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs2 vss pcasdump d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs3 vss pcasdump d3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs4 vss pcasdump d4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs5 vss pcasdump d5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs6 vss pcasdump d6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs7 vss pcasdump d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xs8 vss pcasdump d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 * hold clamps the output cascodes off, pd clamps the diode and its cascode
 xkpco pcasout holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkpdm pcasdump hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkpdp pcasdump pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkin in pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkpcd pcas pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, local nets
 cw_pcas pcas vss 10f
 cw_pcasout pcasout vss 20f
+cw_pcasdump pcasdump vss 20f
 .ends

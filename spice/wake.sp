@@ -12,9 +12,10 @@ xmi4n pdb pdp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=
 xmi4p pdb pdp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * timer ramp, a fifth of a unit into the capacitor
+* 18 x 18 um holds OUT until the squarer loops' compensation nodes have charged (design notes)
 xmtc1 tc1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtc2 ramp pc tc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xmtd ramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * once hold falls the ramp is pulled to vdd, which latches the trip and leaves the sense inverter with no bias
