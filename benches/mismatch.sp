@@ -59,5 +59,17 @@ tran 4u 40.1m 0 20u
 let ictl = i(vmctl)
 let iout = i(vmout)
 write mismatch.raw ictl iout
+
+* the 27 C code held at both ends of the temperature range
+option temp=125
+tran 4u 40.1m 0 20u
+let ictl = i(vmctl)
+let iout = i(vmout)
+write mismatch_hot.raw ictl iout
+option temp=-40
+tran 4u 40.1m 0 20u
+let ictl = i(vmctl)
+let iout = i(vmout)
+write mismatch_cold.raw ictl iout
 .endc
 .end

@@ -36,9 +36,13 @@ def transfer(folder):
 
 
 def mismatch(folder):
-    x_values, output = transfer_currents(os.path.join(folder, "mismatch.raw"))
-    peak, signed = measure.peak_error_db(x_values, output)
-    return {"err_peak_db": peak, "err_signed_db": signed}
+    figures = {}
+    for suffix, name in (("", ""), ("_hot", "_hot"), ("_cold", "_cold")):
+        x_values, output = transfer_currents(os.path.join(folder, f"mismatch{suffix}.raw"))
+        peak, signed = measure.peak_error_db(x_values, output)
+        figures[f"err_peak{name}_db"] = peak
+        figures[f"err_signed{name}_db"] = signed
+    return figures
 
 
 def wake_figures(path):

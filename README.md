@@ -1,0 +1,88 @@
+# umbra-gainlaw
+
+umbra-gainlaw is a hard macro on SKY130 that sets the gain of the time-gain-compensation stage in an
+automotive ultrasonic park-assist receiver. A control current Ictl of 0 to 90 uA sets x = Ictl / 10 uA,
+and the macro sources Iout = 100 uA e^(x-9) into the diode of the gain stage's bias mirror. The output is
+dB-linear over 40 dB (1 to 100 uA for x from 4.4 to 9), from 3.0 to 3.6 V and -40 to 125 C. It powers
+down to leakage between echo bursts, and a six-bit trim sets its output squarer's offset.
+
+The exponential is the least-squares polynomial
+
+    e^(0.5x) ~ (0.348x)^4 - (0.602x)^2 + 2.306x + 0.1118
+
+in current mode, squared once more, since e^x = (e^(0.5x))^2. Every signal device is a kit
+g5v0d10v5 transistor working in saturation. The squarer is an up-down MOS translinear loop
+(VGS1 + VGS3 = VGS2 + VGS4) with a local loop that forces its bias device, a lifted common source for
+its grounded pair, and a replica at zero input that supplies its bias subtraction.
+
+    ICTL ─► scaler ─┬─ ja ─► SQa ─ u ─► x8 ─► SQb ─ x6 ──── 2·t4 ─┐
+                    ├─ j2 ─► SQ2 ─────────────────── x2.5 ─ 2·t2 ─┤ jo = 2·Iy ─► SQo ─ Ix ─► outstage x8.45 ─► OUT
+                    └─ j1 = 2·t1 ─────────────────────────────────┤                 ▲
+    IREF ─► bias ─── pb pc nb nc, kd = 2·d ───────────────────────┘      trimdac ◄─ TRIM[5:0]
+    PD ───► wake ─── pd, pdb to every block; hold keeps OUT steered to VSS until the chain has settled
+
+A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multiples are 1, 3, 2 and 5 of
+2.55 uA for SQa, SQb, SQ2 and SQo, and every cell input stays at or below 2.8 IB.
+
+## Results
+
+Figures from the sign-off run `signoff run signoff/gainlaw.toml` of this commit, on the schematic (the
+core is not drawn yet), worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
+(3.0 V, 125 C) and ff_hot (3.6 V, 125 C), or at tt where the row says so.
+
+RESULTS_TABLE
+
+The transfer at tt with the trim at mid-code, from `make transfer` (schematic):
+
+![transfer at tt](doc/transfer_tt.png)
+
+Rows that are not met, and the parts not built yet, are listed with their figures in `signoff/pending`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | substrate and ground |
+| IREF | input | 10 uA reference, sunk into the macro |
+| ICTL | input | control current, 0 to 90 uA, sunk into the macro |
+| OUT | output | 1 to 100 uA sourced into the receiver's NMOS diode (up to 1.5 V) |
+| PD | input | power-down, active high, 3.3 V CMOS level |
+| TRIM[5:0] | input | trim code, static, mid-code 32 is nominal, a higher code lowers Iout |
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| bias | spice/bias.sp | IREF diode, cascoded PMOS and NMOS distribution (pb, pc, nb, nc), the constant kd |
+| wake | spice/wake.sp | PD buffers, hold timer on a kit MIM capacitor charged from pb |
+| scaler | spice/scaler.sp | ICTL diode and ratioed cascode mirrors: ja, j2 and j1 |
+| squarer | spice/squarer.sp | one up-down squarer loop with its replica and subtraction mirror |
+| core | spice/core.sp | SQa, SQb, SQ2 and SQo with the x8 interstage mirror |
+| summer | spice/summer.sp | x6 and x2.5 mirrors into the summing node jo |
+| trimdac | spice/trimdac.sp | six-bit PMOS DAC, 8 nA LSB, around SQo's subtraction |
+| outstage | spice/outstage.sp | cascoded PMOS mirror into OUT, steered to VSS during hold |
+| gainlaw | spice/gainlaw.sp | top level |
+
+## Use
+
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off
+command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. While rows are pending the run ends in `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `.ci/run`
+prints `signoff/pending` first.
+
+    make transfer    # typical transfer sweep, writes doc/transfer_tt.png
+    make test        # measurement tests (pytest), then signoff run signoff/gainlaw.toml
+
+`make blocks` runs the block benches (squarer law and step, bias, wake, scaler, summer, trimdac and
+outstage) at the four corners with `signoff sim` and writes doc/block_benches.md. The block benches are
+not tied to rows, so `signoff run` lists them as not run.
+
+Benches are plain ngspice decks under `benches/`. The transfer and mismatch benches ramp ICTL over
+40 ms instead of a DC sweep (see doc/design_notes.md). Python post scripts under `gainlaw/` read the
+ASCII raw files that the decks write and print the figures.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with the bench that covers each case.
+- doc/design_notes.md: design failures met, their causes and fixes.
