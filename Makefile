@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gainlaw.toml
 TRANSFER_RAW := build/signoff/gainlaw.sim.transfer/spec/transfer/tt/transfer.raw
 
-.PHONY: transfer test check tools clean
+.PHONY: transfer test check blocks tools clean
 
 # main job: the typical transfer sweep and its plot
 transfer: $(VENV)/plot.stamp tools
@@ -17,6 +17,19 @@ test: $(VENV)/test.stamp tools
 	$(SIGNOFF) run $(CONFIG)
 
 check: test
+
+# block benches at the four corners, one background job a bench
+BLOCK_BENCHES := squarer squarer_step bias wake scaler summer trimdac outstage
+CORNERS := tt ss_cold ss_hot ff_hot
+
+blocks: tools
+	mkdir -p build/blocks
+	for bench in $(BLOCK_BENCHES); do \
+		( for corner in $(CORNERS); do \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+		done > build/blocks/$$bench.txt ) & \
+	done; wait
+	$(PYTHON) -m gainlaw.blocks build/blocks $(BLOCK_BENCHES) > doc/block_benches.md
 
 tools:
 	@for tool in ngspice $(SIGNOFF); do \

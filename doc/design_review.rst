@@ -20,7 +20,8 @@ run that now covers it. A second review added the rows marked R2.
        past the 2 IB limit of the square law.
      - serious
      - Interstage gains (x8 after SQa, x6 and x2.5 into the summing node) keep
-       every cell input at or below 1.39 IB in the cell's own terms.
+       every cell's input J at or below 2.8 IB, which is 1.39 IB in the plan's
+       terms (J is twice the plan's Iin).
      - squarer bench, input swept to 1.4 IB at three bias levels; transfer at
        every corner
    * - 2
@@ -76,3 +77,26 @@ run that now covers it. A second review added the rows marked R2.
      - serious
      - Iu = 0.2 uA and G = 8 halve the chain's currents.
      - supply bench at tt
+   * - R2-1
+     - A trim set at 27 C leaves SQo's offset uncancelled at 125 C and -40 C,
+       because the offset follows SQo's gm while the DAC's LSB stays fixed.
+     - serious
+     - Not fixed. The mismatch bench now holds each sample's 27 C code and
+       sweeps again at 125 C and -40 C. Both rows miss (4.0 and 93.6 dB) and
+       are pending, mostly because the offsets themselves are too large.
+     - mismatch bench, rows error_mismatch_hot and error_mismatch_cold
+   * - R2-2
+     - The DAC's -256 to +248 nA misses 4 sigma of SQo's offset once every
+       replica and mirror device is counted, and no row checked it.
+     - serious
+     - Confirmed. Over 30 samples the chosen code spreads with a sigma of 19
+       codes and five samples end at code 0 or 63. SQo's loop devices need
+       about five times their gate area. Pending.
+     - mismatch bench, rows trim_range and trim_sigma
+   * - R2-3
+     - The offsets of SQa, SQb and SQ2 pass through the chain untrimmed and
+       can alone exceed the mismatch row.
+     - serious
+     - Not fixed. The 30-sample run misses error_mismatch by far (14.9 dB),
+       and the share of each cell has not been separated yet. Pending.
+     - mismatch bench, row error_mismatch
