@@ -69,8 +69,11 @@ through a second cascode while hold is high.
 once while pcasout was still slewing down from VDD on its 2.55 uA diode, so both cascodes were briefly off
 and the unit drains charged up again (2.2 to 3.4 dB of overshoot). A longer hold made it worse, which
 pointed at the switch-over rather than the chain. The dump gate is now released by a weak switch
-(w = 1, l = 20), so the dump still carries the units while pcasout comes down. Overshoot is at most
-0.8 dB over the four corners.
+(two w = 1, l = 20 devices in series), so the dump still carries the units while pcasout comes down,
+and the dump's own bias sink is cut once hold falls so that the weak switch can take its gate all the
+way to VDD. With one weak device and the sink left on, the dump kept 1.7% of the output at ss_hot
+(outstage bench), and with one weak device and the sink cut the overshoot came back to 1.96 dB at
+ff_hot.
 
 **Slow trim cells.** The DAC's cell gate carries 95 units at 256 nA. With w = 4, l = 4 units it slewed for
 microseconds after power-down, while the fixed sink settled at once, which left +0.3 uA on Ix when OUT was
