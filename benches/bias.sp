@@ -29,7 +29,7 @@ cpc pc 0 2p
 cnb nb 0 2p
 cnc nc 0 2p
 
-* contract units, pmos into 1.5 V and vdd - 1.1 V, nmos into 1.5 V and 0.7 V
+* unit sources, pmos into 1.5 V and vdd - 1.1 V, nmos into 1.5 V and 0.7 V
 xup1 up1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xup2 up pc up1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vup up 0 1.5

@@ -82,7 +82,7 @@ run that now covers it. A second review added the rows marked R2.
        because the offset follows SQo's gm while the DAC's LSB stays fixed.
      - serious
      - Not fixed. The mismatch bench now holds each sample's 27 C code and
-       sweeps again at 125 C and -40 C. Both rows miss (4.0 and 93.6 dB) and
+       sweeps again at 125 C and -40 C. Both rows miss (3.9 and 93.6 dB) and
        are pending, mostly because the offsets themselves are too large.
      - mismatch bench, rows error_mismatch_hot and error_mismatch_cold
    * - R2-2
@@ -90,13 +90,13 @@ run that now covers it. A second review added the rows marked R2.
        replica and mirror device is counted, and no row checked it.
      - serious
      - Confirmed. Over 30 samples the chosen code spreads with a sigma of 19
-       codes and five samples end at code 0 or 63. SQo's loop devices need
+       codes and six samples end at code 0 or 63. SQo's loop devices need
        about five times their gate area. Pending.
      - mismatch bench, rows trim_range and trim_sigma
    * - R2-3
      - The offsets of SQa, SQb and SQ2 pass through the chain untrimmed and
        can alone exceed the mismatch row.
      - serious
-     - Not fixed. The 30-sample run misses error_mismatch by far (14.9 dB),
+     - Not fixed. The 30-sample run misses error_mismatch by far (15.3 dB),
        and the share of each cell has not been separated yet. Pending.
      - mismatch bench, row error_mismatch

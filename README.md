@@ -33,18 +33,19 @@ core is not drawn yet), worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 | row | specification | result | where | status |
 |---|---|---|---|---|
 | error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.77 dB | tt | met |
-| error at every corner, typical code | within 1.5 dB | 1.42 dB | ss_hot | met |
-| error after one-point trim, 30 mismatch samples | within 1.5 dB | 14.9 dB | tt, sample 26 | not met |
-| wake-up to within 1 dB, x = 6 | 10 us or less | 3.98 us | ss_hot | met |
-| wake-up overshoot, x = 6 | under 2 dB | 0.78 dB | ff_hot | met |
+| error at every corner, typical code | within 1.5 dB | 1.35 dB | ss_hot | met |
+| error after one-point trim, 30 mismatch samples | within 1.5 dB | 15.3 dB | tt, sample 26 | not met |
+| wake-up to within 1 dB, x = 6 | 10 us or less | 3.97 us | ss_hot | met |
+| wake-up overshoot, x = 6 | under 2 dB | 1.34 dB | ff_hot | met |
 | power-down supply current | 1 uA or less | 0.025 uA | ff_hot | met |
-| supply current at x = 9 | 0.8 mA or less | 0.767 mA | tt | met |
-| overshoot on small ICTL steps (stability) | 10% or less | 3.4% | ss_hot | met |
+| supply current at x = 9 | 0.8 mA or less | 0.764 mA | tt | met |
+| overshoot on small ICTL steps (stability) | 10% or less | 3.5% | ss_hot | met |
 | model against transistors | within 0.25 dB | no model yet | | pending |
 | 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 7.13 dB | ff_hot | not met |
 | control bandwidth at x = 6 (stretch) | 500 kHz or more | 596 kHz | tt | met |
 
-The wake-up at x = 9, recorded by the same bench, settles in 3.9 us or less with at most 0.67 dB of
+The supply current is under the specification but above the 650 uA design target. The wake-up at
+x = 9, recorded by the same bench, settles in 3.91 us or less with at most 1.01 dB of
 overshoot. The project's own rows on matching (the trimmed samples held at 125 C and -40 C, and the
 trim code's range and spread) are not met and are listed in `signoff/pending`.
 

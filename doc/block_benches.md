@@ -69,8 +69,8 @@ trimdac ff_hot: lsb_na=8.4219, dnl_lsb=0.015941, range_lo_na=-261.11, range_hi_n
 ## outstage
 
 ```
-outstage tt: ihold=2.5023e-11, ilo0=8.4463e-06, trel=5.2179e-06, ilo1=8.8686e-06, ilopk=8.8686e-06, ihi0=0.00010143, ihi1=0.00010651, ihipk=0.00010651, vinlo=2.238, vinhi=2.0221, out_overshoot_pct=0.0078729, hold_leak_na=0.025023, release_us=0.21787, in_drop_lo_v=1.062, in_drop_hi_v=1.2779, gmax=0.00060259, gain_err_pct=0.060259
-outstage ss_cold: ihold=2.0704e-11, ilo0=8.4446e-06, trel=5.2457e-06, ilo1=8.8669e-06, ilopk=8.8669e-06, ihi0=0.00010139, ihi1=0.00010647, ihipk=0.00010647, vinlo=1.7883, vinhi=1.5995, out_overshoot_pct=0.0078839, hold_leak_na=0.020704, release_us=0.24568, in_drop_lo_v=1.2117, in_drop_hi_v=1.4005, gmax=0.0004046, gain_err_pct=0.04046
-outstage ss_hot: ihold=1.0163e-10, ilo0=8.4476e-06, trel=5.2071e-06, ilo1=8.87e-06, ilopk=8.87e-06, ihi0=0.00010142, ihi1=0.00010649, ihipk=0.00010649, vinlo=2.0535, vinhi=1.7961, out_overshoot_pct=0.011819, hold_leak_na=0.10163, release_us=0.20707, in_drop_lo_v=0.94654, in_drop_hi_v=1.2039, gmax=0.00048249, gain_err_pct=0.048249
-outstage ff_hot: ihold=1.0653e-10, ilo0=8.4486e-06, trel=5.1968e-06, ilo1=8.871e-06, ilopk=8.871e-06, ihi0=0.00010147, ihi1=0.00010656, ihipk=0.00010656, vinlo=2.7375, vinhi=2.4825, out_overshoot_pct=0.011793, hold_leak_na=0.10653, release_us=0.19675, in_drop_lo_v=0.86255, in_drop_hi_v=1.1175, gmax=0.0010497, gain_err_pct=0.10497
+outstage tt: ihold=2.5023e-11, ilo0=8.4463e-06, trel=5.2231e-06, ilo1=8.8686e-06, ilopk=8.8686e-06, ihi0=0.00010143, ihi1=0.00010651, ihipk=0.00010651, vinlo=2.238, vinhi=2.0221, out_overshoot_pct=0.0078729, hold_leak_na=0.025023, release_us=0.22314, in_drop_lo_v=1.062, in_drop_hi_v=1.2779, gmax=0.00060259, gain_err_pct=0.060259
+outstage ss_cold: ihold=2.0705e-11, ilo0=8.4446e-06, trel=5.2474e-06, ilo1=8.8669e-06, ilopk=8.8669e-06, ihi0=0.00010139, ihi1=0.00010647, ihipk=0.00010647, vinlo=1.7883, vinhi=1.5995, out_overshoot_pct=0.0078839, hold_leak_na=0.020705, release_us=0.24735, in_drop_lo_v=1.2117, in_drop_hi_v=1.4005, gmax=0.0004046, gain_err_pct=0.04046
+outstage ss_hot: ihold=1.0163e-10, ilo0=8.4476e-06, trel=5.2505e-06, ilo1=8.87e-06, ilopk=8.87e-06, ihi0=0.00010142, ihi1=0.00010649, ihipk=0.00010649, vinlo=2.0535, vinhi=1.7961, out_overshoot_pct=0.011819, hold_leak_na=0.10163, release_us=0.25045, in_drop_lo_v=0.94654, in_drop_hi_v=1.2039, gmax=0.00048249, gain_err_pct=0.048249
+outstage ff_hot: ihold=1.0653e-10, ilo0=8.4486e-06, trel=5.2311e-06, ilo1=8.871e-06, ilopk=8.871e-06, ihi0=0.00010147, ihi1=0.00010656, ihipk=0.00010656, vinlo=2.7375, vinhi=2.4825, out_overshoot_pct=0.011793, hold_leak_na=0.10653, release_us=0.23109, in_drop_lo_v=0.86255, in_drop_hi_v=1.1175, gmax=0.0010497, gain_err_pct=0.10497
 ```
