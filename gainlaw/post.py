@@ -37,11 +37,11 @@ def transfer(folder):
 
 def mismatch(folder):
     figures = {}
-    for suffix, name in (("", ""), ("_hot", "_hot"), ("_cold", "_cold")):
+    for suffix in ("", "_hot", "_cold"):
         x_values, output = transfer_currents(os.path.join(folder, f"mismatch{suffix}.raw"))
         peak, signed = measure.peak_error_db(x_values, output)
-        figures[f"err_peak{name}_db"] = peak
-        figures[f"err_signed{name}_db"] = signed
+        figures[f"err_peak{suffix}_db"] = peak
+        figures[f"err_signed{suffix}_db"] = signed
     return figures
 
 

@@ -76,3 +76,19 @@ def test_wakeup_figures(tmp_path):
     expected = 2e-6 - tau * math.log(1 - 10 ** (-1 / 20))
     assert abs(figures["settle_us"] - expected * 1e6) < 0.02
     assert figures["overshoot_db"] < 0.001
+
+
+def test_mismatch_reads_all_three_temperatures(tmp_path):
+    transfer_case(tmp_path / "mismatch.raw", error_db=0.3)
+    transfer_case(tmp_path / "mismatch_hot.raw", error_db=-1.1)
+    transfer_case(tmp_path / "mismatch_cold.raw", error_db=0.7)
+    figures = post.mismatch(str(tmp_path))
+    assert abs(figures["err_signed_db"] - 0.3) < 0.02
+    assert abs(figures["err_signed_hot_db"] + 1.1) < 0.02
+    assert abs(figures["err_peak_cold_db"] - 0.7) < 0.02
+
+
+def test_mismatch_without_the_hot_sweep_fails(tmp_path):
+    transfer_case(tmp_path / "mismatch.raw")
+    transfer_case(tmp_path / "mismatch_cold.raw")
+    assert post.main(["post", "mismatch", str(tmp_path)]) == 1
