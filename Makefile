@@ -19,8 +19,8 @@ test: $(VENV)/test.stamp tools
 check: test
 
 # block benches at the four corners, one background job a bench
-BLOCK_BENCHES := squarer squarer_step bias wake scaler summer trimdac outstage
-CORNERS := tt ss_cold ss_hot ff_hot
+BLOCK_BENCHES := squarer squarer_step loopstep headroom bias wake scaler summer trimdac outstage
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
 blocks: tools
 	mkdir -p build/blocks
