@@ -2,19 +2,35 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF ?= signoff
 CONFIG := signoff/gainlaw.toml
+CORE_CONFIG := signoff/core.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TRANSFER_RAW := build/signoff/gainlaw.sim.transfer/spec/transfer/tt/transfer.raw
 
-.PHONY: transfer test check blocks tools clean
+.PHONY: transfer test check layout picture blocks matching crossings tools clean
 
 # main job: the typical transfer sweep and its plot
 transfer: $(VENV)/plot.stamp tools
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt
 	$(VENV)/bin/python -m gainlaw.plot transfer $(TRANSFER_RAW) doc/transfer_tt.png
 
-# measurement tests, then the whole sign-off
-test: $(VENV)/test.stamp tools
+# measurement tests, the core drawn from its script, then the whole sign-off of both configurations
+test: $(VENV)/test.stamp tools layout
 	$(VENV)/bin/python -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	exit $$status
+
+# the drawn core, from its script and the schematic it follows
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl spice/core.sp spice/squarer.sp
+	$(MAGIC) layout/core.tcl
+
+# picture of the extracted core for the datasheet
+picture: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) core
+	klayout -zz -rd gds=build/extracted/core.gds -rd png=doc/core_layout.png -r layout/picture.py
 
 check: test
 
@@ -31,8 +47,30 @@ blocks: tools
 	done; wait
 	$(PYTHON) -m gainlaw.blocks build/blocks $(BLOCK_BENCHES) > doc/block_benches.md
 
+# matching decomposition over 30 mismatch samples, writes doc/matching.md
+MATCHING_OUT ?= build/matching
+
+matching: tools
+	rm -rf $(MATCHING_OUT)
+	$(SIGNOFF) sim $(CONFIG) matching --corner tt --samples 30 -j 2 --out $(MATCHING_OUT)
+	$(PYTHON) -m gainlaw.matching $(MATCHING_OUT)/spec/matching doc/matching.md
+
+# each block's shortest bench at the crossings of the ranges that no sign-off corner covers,
+# recorded in doc/crossings.md
+CROSSINGS := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low ss_cold_high
+CROSSING_BENCHES := squarer squarer_step loopstep headroom bias wake scaler summer trimdac outstage wakeup startup
+
+crossings: tools layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+		done > build/crossings/$$bench.txt ) & \
+	done; wait
+	$(PYTHON) -m gainlaw.blocks --crossings build/crossings $(CROSSING_BENCHES) > doc/crossings.md
+
 tools:
-	@for tool in ngspice $(SIGNOFF); do \
+	@for tool in ngspice magic $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 

@@ -32,10 +32,12 @@ rt4 nt4 trim4 1k
 rt5 nt5 trim5 1k
 
 * gain-stage bias mirror as the load: nmos diode and its copy
+* the copy has a supply of its own, so that i(vdd) is the macro's current alone
 vmout out nout 0
 xmload nout nout 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xmcopy ncopy nout 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-vmcopy vdd ncopy 0
+vmcopy vcopy ncopy 0
+vcopy vcopy 0 {vdd}
 cout nout 0 0.5p
 
 xdut vdd 0 iref ictl out pd trim0 trim1 trim2 trim3 trim4 trim5 gainlaw

@@ -2,6 +2,7 @@ umbra-gainlaw mismatch sample, one-point trim at x = 4.4, then the transfer swee
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=44u code=0
+.csparam vdd_now={vdd}
 .include $ROOT/benches/fixture.inc
 vpd npd 0 dc 0
 
@@ -12,48 +13,100 @@ iramp_src 0 nctl pwl(0 0 0.1m 0 40.1m 58.4u)
 set num_threads=1
 set filetype=ascii
 
-* binary search for the largest code that keeps Iout at or above the centred
-* polynomial at x = 4.4 (0.42 dB under the ideal); a higher code lowers Iout
+* trim search at x = 4.4: one transient steps the trim pins through every code,
+* then the code nearest the centred polynomial there (0.42 dB under the ideal)
+* is kept. the search needs no monotonic dac. a transient, because an operating
+* point of the macro needs gmin stepping every time (about 20 s) and sits
+* 56 nA of Iout away from the state that the transient settles in.
 let target_db = -0.42
+let hold = 8u
+let first = 40u
+let edge = 0.1u
 
-* made before the first analysis so that they outlive each operating-point plot
-let error_db = 0
-let error_low = 0
-let error_high = 0
-let trial = 0
+* made before the first analysis so that they outlive each plot
+let trim_codes = vector(64)
+let trim_iout = vector(64)
+let trim_ictl = vector(64)
+let trim_miss = vector(64)
+let code = 1
+let best = 0
+let level = 0
+let t_on = 0
+let t_end = 0
+let t_sample = 0
+
+* pwl lists for the six pins, code 0 until the first sample
+set p0 = ( 0 0 $&first 0 )
+set p1 = ( 0 0 $&first 0 )
+set p2 = ( 0 0 $&first 0 )
+set p3 = ( 0 0 $&first 0 )
+set p4 = ( 0 0 $&first 0 )
+set p5 = ( 0 0 $&first 0 )
+while code < 64
+  let t_on = first + (code - 1) * hold + edge
+  let t_end = first + code * hold
+  let level = vdd_now * (floor(code/1) - 2*floor(code/2))
+  set p0 = ( $p0 $&t_on $&level $&t_end $&level )
+  let level = vdd_now * (floor(code/2) - 2*floor(code/4))
+  set p1 = ( $p1 $&t_on $&level $&t_end $&level )
+  let level = vdd_now * (floor(code/4) - 2*floor(code/8))
+  set p2 = ( $p2 $&t_on $&level $&t_end $&level )
+  let level = vdd_now * (floor(code/8) - 2*floor(code/16))
+  set p3 = ( $p3 $&t_on $&level $&t_end $&level )
+  let level = vdd_now * (floor(code/16) - 2*floor(code/32))
+  set p4 = ( $p4 $&t_on $&level $&t_end $&level )
+  let level = vdd_now * (floor(code/32) - 2*floor(code/64))
+  set p5 = ( $p5 $&t_on $&level $&t_end $&level )
+  let code = code + 1
+end
+alter @vtrim0[pwl] = [ $p0 ]
+alter @vtrim1[pwl] = [ $p1 ]
+alter @vtrim2[pwl] = [ $p2 ]
+alter @vtrim3[pwl] = [ $p3 ]
+alter @vtrim4[pwl] = [ $p4 ]
+alter @vtrim5[pwl] = [ $p5 ]
+
+* the ramp is held off through the search
+alter @iramp_src[pwl] = [ 0 0 1 0 ]
+tran 0.1u $&t_end 0 0.5u
 let code = 0
-let step = 32
-while step >= 1
-  let trial = code + step
-  alterparam code = $&trial
-  reset
-  op
-  let error_db = 20 * log10(i(vmout) / (100u * exp(i(vmctl) / 10u - 9)))
-  if error_db >= target_db
-    let code = trial
+while code < 64
+  let t_sample = first + code * hold - 0.05u
+  meas tran iout_at find i(vmout) at=$&t_sample
+  meas tran ictl_at find i(vmctl) at=$&t_sample
+  let trim_iout[code] = iout_at
+  let trim_ictl[code] = ictl_at
+  let trim_miss[code] = abs(20 * log10(abs(iout_at) / (100u * exp(ictl_at / 10u - 9)) + 1e-30) - target_db)
+  if trim_miss[code] < trim_miss[best]
+    let best = code
   end
-  let step = floor(step / 2)
+  let code = code + 1
 end
+setplot const
+write trim.raw trim_codes trim_ictl trim_iout
+echo "trim_code = $&best"
 
-* code or code + 1, whichever lands nearer the target
-alterparam code = $&code
-reset
-op
-let error_low = abs(20 * log10(i(vmout) / (100u * exp(i(vmctl) / 10u - 9))) - target_db)
-if code < 63
-  let trial = code + 1
-  alterparam code = $&trial
-  reset
-  op
-  let error_high = abs(20 * log10(i(vmout) / (100u * exp(i(vmctl) / 10u - 9))) - target_db)
-  if error_high < error_low
-    let code = trial
-  end
-end
-alterparam code = $&code
-reset
-echo "trim_code = $&code"
+* the chosen code held from here on
+let level = vdd_now * (floor(best/1) - 2*floor(best/2))
+alter @vtrim0[pwl] = [ 0 $&level 1 $&level ]
+alter vtrim0 dc = $&level
+let level = vdd_now * (floor(best/2) - 2*floor(best/4))
+alter @vtrim1[pwl] = [ 0 $&level 1 $&level ]
+alter vtrim1 dc = $&level
+let level = vdd_now * (floor(best/4) - 2*floor(best/8))
+alter @vtrim2[pwl] = [ 0 $&level 1 $&level ]
+alter vtrim2 dc = $&level
+let level = vdd_now * (floor(best/8) - 2*floor(best/16))
+alter @vtrim3[pwl] = [ 0 $&level 1 $&level ]
+alter vtrim3 dc = $&level
+let level = vdd_now * (floor(best/16) - 2*floor(best/32))
+alter @vtrim4[pwl] = [ 0 $&level 1 $&level ]
+alter vtrim4 dc = $&level
+let level = vdd_now * (floor(best/32) - 2*floor(best/64))
+alter @vtrim5[pwl] = [ 0 $&level 1 $&level ]
+alter vtrim5 dc = $&level
 
+alter @iramp_src[pwl] = [ 0 0 0.1m 0 40.1m 58.4u ]
 alter ictl_src dc = 32u
 tran 4u 40.1m 0 20u
 let ictl = i(vmctl)

@@ -53,6 +53,17 @@ xq5 vdd 0 qn5 qo5 pd pdb pb pc nb nc squarer n=5
 vq5 qs qo5 0
 vqs qs 0 {vdd-1.2}
 
+* quiescent cells with their subtraction from the loop's own ib copies
+rs1 sn1 0 1g
+xs1 vdd 0 sn1 so1 pd pdb pb pc nb nc squarer_own n=1
+vs1 qs so1 0
+rs2 sn2 0 1g
+xs2 vdd 0 sn2 so2 pd pdb pb pc nb nc squarer_own n=2
+vs2 qs so2 0
+rs3 sn3 0 1g
+xs3 vdd 0 sn3 so3 pd pdb pb pc nb nc squarer_own n=3
+vs3 qs so3 0
+
 .control
 set num_threads=1
 save all @m.xsq1.xmain.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xsq2.xmain.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xsq5.xmain.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -61,7 +72,11 @@ op
 let repl_err_pct_n1 = i(vq1)/(2*2.55u)*100
 let repl_err_pct_n2 = i(vq2)/(2*5.1u)*100
 let repl_err_pct_n5 = i(vq5)/(2*12.75u)*100
+let own_err_pct_n1 = i(vs1)/(2*2.55u)*100
+let own_err_pct_n2 = i(vs2)/(2*5.1u)*100
+let own_err_pct_n3 = i(vs3)/(2*7.65u)*100
 print repl_err_pct_n1 repl_err_pct_n2 repl_err_pct_n5
+print own_err_pct_n1 own_err_pct_n2 own_err_pct_n3
 
 dc vx 0 2.8 0.028
 let x = v(x)

@@ -7,26 +7,26 @@ rpd pdi pd 1k
 vpdb pdbi 0 pwl(0 {vdd})
 rpdb pdbi pdb 1k
 
-* bias stand-in
-ipb pb 0 2.55u
-xpb pbm pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpbc pb pc pbm vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ipc pc 0 2.55u
-xpc pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=18 ad=1.015 as=1.015 pd=7.58 ps=7.58
-inb vdd nb 2.55u
-xnb nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-inc vdd nc 2.55u
-xnc nc nc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias stand-in, ten units at the unit's current density, so that the step does not move the shared bias
+ipb pb 0 25.5u
+xpb pbm pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=8 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xpbc pb pc pbm vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+ipc pc 0 25.5u
+xpc pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=35 l=18 nf=10 ad=10.15 as=10.15 pd=70.58 ps=70.58
+inb vdd nb 25.5u
+xnb nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+inc vdd nc 25.5u
+xnc nc nc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 5 % steps at j = 0.5 ib and 2.6 ib
-ijl 0 inl pwl(0 1.275u 20u 1.275u 20.01u 1.33875u)
+* 5 % steps at j = 0.5 ib and 2.6 ib with a 100 ns edge, as the control step of the macro
+ijl 0 inl pwl(0 1.275u 20u 1.275u 20.1u 1.33875u)
 rjl inl 0 1g
 cjl inl 0 1p
 xsql vdd 0 inl outl pd pdb pb pc nb nc squarer n=1
 vixl dll outl 0
 xldl dll dll vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-ijh 0 inh pwl(0 6.63u 20u 6.63u 20.01u 6.9615u)
+ijh 0 inh pwl(0 6.63u 20u 6.63u 20.1u 6.9615u)
 rjh inh 0 1g
 cjh inh 0 1p
 xsqh vdd 0 inh outh pd pdb pb pc nb nc squarer n=1

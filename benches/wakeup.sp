@@ -1,21 +1,34 @@
-umbra-gainlaw wake-up from power-down at x = 6 and at x = 9
+umbra-gainlaw wake-up after long and short power-downs, and power-down entry, at x = 6, 4.4 and 9
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
-.param ictl=60u code=32
+.param ictl=60u code=32 long=1
 .include $ROOT/benches/fixture.inc
-vpd npd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
+* long power-down until 1 us, then pulses of 0.1, 1 and 10 us during operation, each release
+* followed by 20 us, so that a slow release is measured rather than cut off
+vpd npd 0 pwl(0 {vdd*long} 1u {vdd*long} 1.01u 0
++ 21u 0 21.01u {vdd} 21.1u {vdd} 21.11u 0
++ 41.1u 0 41.11u {vdd} 42.1u {vdd} 42.11u 0
++ 62.1u 0 62.11u {vdd} 72.1u {vdd} 72.11u 0)
+
+* the reference run keeps pd low from the operating point, as the transfer bench does
 .control
 set num_threads=1
 set filetype=ascii
-tran 10n 22u 0 20n
-let iout = i(vmout)
-let pd = v(npd)
-write wakeup.raw iout pd
-alter ictl_src dc = 90u
-tran 10n 22u 0 20n
-let iout = i(vmout)
-let pd = v(npd)
-write wakeup9.raw iout pd
+foreach point 60u 44u 90u
+  alterparam ictl = $point
+  alterparam long = 0
+  reset
+  tran 10n 3u 0 20n
+  let iout = i(vmout)
+  let ictl = i(vmctl)
+  write wakeup_ref_{$point}.raw iout ictl
+  alterparam long = 1
+  reset
+  tran 10n 92.2u 0 20n
+  let iout = i(vmout)
+  let pd = v(npd)
+  write wakeup_{$point}.raw iout pd
+end
 .endc
 .end

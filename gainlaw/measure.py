@@ -118,3 +118,41 @@ def crossing(xs, ys, level):
             fraction = (ys[index - 1] - level) / (ys[index - 1] - ys[index])
             return xs[index - 1] + fraction * (xs[index] - xs[index - 1])
     raise MeasureError(f"never falls through {level:g}")
+
+
+def edges(xs, ys, level):
+    """Every x at which ys falls through level and every x at which it rises through it, interpolated."""
+    falls = []
+    rises = []
+    for index in range(1, len(xs)):
+        before, after = ys[index - 1], ys[index]
+        if before == after:
+            continue
+        if before >= level > after or before < level <= after:
+            fraction = (before - level) / (before - after)
+            edge = xs[index - 1] + fraction * (xs[index] - xs[index - 1])
+            (falls if after < before else rises).append(edge)
+    return falls, rises
+
+
+def between(times, values, start, end):
+    """The times and values from start to end."""
+    picked = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(picked) < 2:
+        raise MeasureError(f"too few samples between {start:g} and {end:g} s")
+    return [time for time, _ in picked], [value for _, value in picked]
+
+
+def peak_ratio(times, values, event, window):
+    """Peak in the `window` after an event over the peak in the `window` before it."""
+    _, before = between(times, values, event - window, event)
+    _, after = between(times, values, event, event + window)
+    if max(before) <= 0:
+        raise MeasureError(f"no positive value before {event:g} s")
+    return max(after) / max(before)
+
+
+def db_ratio(value, reference):
+    if value <= 0 or reference <= 0:
+        raise MeasureError(f"cannot compare {value:g} with {reference:g} in dB")
+    return 20 * math.log10(value / reference)

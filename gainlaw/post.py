@@ -35,35 +35,132 @@ def transfer(folder):
     }
 
 
+TRIM_CODES = 64
+TRIM_TARGET_DB = -0.42
+TRIM_X = 4.4
+TRIM_FLOOR = 0.5
+TRIM_MIN_CODES = 8
+
+
+def error_at(x_values, errors, x):
+    """Error at x, interpolated between the two samples around it."""
+    for index in range(1, len(x_values)):
+        low, high = x_values[index - 1], x_values[index]
+        if low <= x <= high and high > low:
+            fraction = (x - low) / (high - low)
+            return errors[index - 1] + fraction * (errors[index] - errors[index - 1])
+    raise measure.MeasureError(f"the sweep does not reach x = {x}")
+
+
+def trim_sweep(path):
+    """Largest step between neighbouring codes in LSB, and the chosen code's miss of the target in dB.
+
+    Steps count only where both codes keep Iout above half the ideal at x = 4.4, because
+    high codes take SQo's whole output and flatten against zero.
+    """
+    data = read_raw(path)
+    codes = column(data, "trim_codes", path)
+    control = column(data, "trim_ictl", path)
+    output = column(data, "trim_iout", path)
+    if [round(code) for code in codes] != list(range(TRIM_CODES)):
+        raise measure.MeasureError(f"{path}: the sweep does not hold codes 0 to {TRIM_CODES - 1} in order")
+    floor = TRIM_FLOOR * measure.ideal_output(TRIM_X)
+    valid = [code for code in range(TRIM_CODES) if output[code] >= floor]
+    if len(valid) < TRIM_MIN_CODES:
+        raise measure.MeasureError(f"{path}: only {len(valid)} codes keep Iout above {floor:g} A")
+    lsb = abs(output[valid[0]] - output[valid[-1]]) / (valid[-1] - valid[0])
+    if lsb == 0:
+        raise measure.MeasureError(f"{path}: the output does not move with the code")
+    steps = [abs(output[code + 1] - output[code]) for code in valid if code + 1 in valid]
+    errors = measure.db_error([current / CONTROL_UNIT for current in control],
+                              [max(current, 1e-15) for current in output])
+    misses = [error - TRIM_TARGET_DB for error in errors]
+    return max(steps) / lsb, min(misses, key=abs)
+
+
 def mismatch(folder):
     figures = {}
+    at_trim = {}
     for suffix in ("", "_hot", "_cold"):
         x_values, output = transfer_currents(os.path.join(folder, f"mismatch{suffix}.raw"))
         peak, signed = measure.peak_error_db(x_values, output)
         figures[f"err_peak{suffix}_db"] = peak
         figures[f"err_signed{suffix}_db"] = signed
+        at_trim[suffix] = error_at(x_values, measure.db_error(x_values, output), TRIM_X)
+    step, residue = trim_sweep(os.path.join(folder, "trim.raw"))
+    figures["trim_step_lsb"] = step
+    figures["trim_residue_db"] = residue
+    figures["trim_drift_hot_db"] = at_trim["_hot"] - at_trim[""]
+    figures["trim_drift_cold_db"] = at_trim["_cold"] - at_trim[""]
     return figures
 
 
-def wake_figures(path):
+WAKE_POINTS = (("60u", ""), ("44u", "_x44"), ("90u", "_x9"))
+WAKE_RELEASES = 4
+FINAL_WINDOW = 2e-6
+ENTRY_WINDOW = 1e-6
+
+# overshoot is printed to 0.01 dB, because signoff reads a figure under a thousandth of its limit
+# as one that lost its unit prefix
+OVERSHOOT_DIGITS = 2
+
+# entry ratios are kept to 1e-4, ten times finer than the transient's reltol of 1e-3, because the
+# solver's own ripple on a settled OUT reaches a few parts in 1e5
+ENTRY_DIGITS = 4
+
+
+def reference_current(path):
+    data = read_raw(path)
+    times = column(data, "time", path)
+    output = column(data, "iout", path)
+    return measure.final_value(times, output, 1e-6)
+
+
+def releases(path):
+    """Settling, overshoot and final current of each release, and the peak ratio of each entry."""
     data = read_raw(path)
     times = column(data, "time", path)
     output = column(data, "iout", path)
     enable = column(data, "pd", path)
-    release = measure.crossing(times, enable, max(enable) / 2)
-    final = measure.final_value(times, output, 2e-6)
-    settle = measure.settle_time(times, output, release, final, 1.0)
-    overshoot = measure.overshoot_db(times, output, release, final)
-    return settle * 1e6, overshoot, final * 1e6
+    falls, rises = measure.edges(times, enable, max(enable) / 2)
+    if len(falls) != WAKE_RELEASES or len(rises) != WAKE_RELEASES - 1:
+        raise measure.MeasureError(
+            f"{path}: {len(falls)} releases and {len(rises)} entries, expected {WAKE_RELEASES} and {WAKE_RELEASES - 1}")
+    results = []
+    for release in falls:
+        end = min([rise for rise in rises if rise > release], default=times[-1])
+        segment_times, segment_output = measure.between(times, output, release, end)
+        final = measure.final_value(segment_times, segment_output, FINAL_WINDOW)
+        settle = measure.settle_time(segment_times, segment_output, release, final, 1.0)
+        overshoot = measure.overshoot_db(segment_times, segment_output, release, final)
+        results.append((settle, overshoot, final))
+    entries = [round(measure.peak_ratio(times, output, rise, ENTRY_WINDOW), ENTRY_DIGITS) for rise in rises]
+    return results, entries
 
 
 def wakeup(folder):
-    settle, overshoot, final = wake_figures(os.path.join(folder, "wakeup.raw"))
-    figures = {"settle_us": settle, "overshoot_db": overshoot, "final_ua": final}
-    nine = os.path.join(folder, "wakeup9.raw")
-    if os.path.exists(nine):
-        settle, overshoot, final = wake_figures(nine)
-        figures.update({"settle_x9_us": settle, "overshoot_x9_db": overshoot, "final_x9_ua": final})
+    figures = {}
+    settled = []
+    entries = []
+    for point, suffix in WAKE_POINTS:
+        reference = reference_current(os.path.join(folder, f"wakeup_ref_{point}.raw"))
+        results, peaks = releases(os.path.join(folder, f"wakeup_{point}.raw"))
+        figures[f"settle{suffix}_us"] = max(settle for settle, _, _ in results) * 1e6
+        figures[f"overshoot{suffix}_db"] = round(max(overshoot for _, overshoot, _ in results), OVERSHOOT_DIGITS)
+        figures[f"final{suffix}_ua"] = reference * 1e6
+        errors = [measure.db_ratio(final, reference) for _, _, final in results]
+        figures[f"settled_err{suffix}_db"] = abs(measure.worst(errors))
+        figures[f"settled{suffix}_ratio"] = 10 ** (measure.worst(errors) / 20)
+        figures[f"entry_peak{suffix}_ratio"] = max(peaks)
+        if not suffix:
+            for number, (settle, overshoot, _) in enumerate(results, 1):
+                figures[f"settle_release{number}_us"] = settle * 1e6
+                figures[f"overshoot_release{number}_db"] = round(overshoot, OVERSHOOT_DIGITS)
+        settled.append(measure.worst(errors))
+        entries.append(figures[f"entry_peak{suffix}_ratio"])
+    figures["settled_err_worst_db"] = abs(measure.worst(settled))
+    figures["settled_worst_ratio"] = 10 ** (measure.worst(settled) / 20)
+    figures["entry_peak_worst_ratio"] = max(entries)
     return figures
 
 
@@ -83,7 +180,72 @@ def step(folder):
     return figures
 
 
-BENCHES = {"transfer": transfer, "mismatch": mismatch, "wakeup": wakeup, "step": step}
+START_CASES = ("ramp", "zero", "slow")
+
+
+def startup(folder):
+    # settling is judged against the current at a steady supply, because a block resting in a
+    # wrong state settles to its own wrong value
+    reference = reference_current(os.path.join(folder, "startup_ref.raw"))
+    figures = {"reference_ua": reference * 1e6}
+    for case in START_CASES:
+        path = os.path.join(folder, f"startup_{case}.raw")
+        data = read_raw(path)
+        times = column(data, "time", path)
+        output = column(data, "iout", path)
+        ramp_end = column(data, "rampend", path)[0]
+        final = measure.final_value(times, output, FINAL_WINDOW)
+        if ramp_end > times[-1] - FINAL_WINDOW:
+            raise measure.MeasureError(f"{path}: the record ends inside the ramp")
+        figures[f"settle_{case}_us"] = measure.settle_time(times, output, ramp_end, reference, 1.0) * 1e6
+        figures[f"peak_{case}_db"] = round(measure.overshoot_db(times, output, 0.0, reference), OVERSHOOT_DIGITS)
+        figures[f"final_{case}_ua"] = final * 1e6
+        figures[f"final_err_{case}_db"] = measure.db_ratio(final, reference)
+    figures["settle_us"] = max(figures[f"settle_{case}_us"] for case in START_CASES)
+    figures["peak_db"] = max(figures[f"peak_{case}_db"] for case in START_CASES)
+    return figures
+
+
+def biasloss(folder):
+    path = os.path.join(folder, "biasloss.raw")
+    data = read_raw(path)
+    times = column(data, "time", path)
+    output = column(data, "iout", path)
+    enable = column(data, "enable", path)
+    control = column(data, "victl", path)
+    reference = column(data, "viref", path)
+    supply = column(data, "supply", path)
+    drops, arrivals = measure.edges(times, enable, 0.5)
+    if not arrivals or len(drops) != len(arrivals) - 1:
+        raise measure.MeasureError(f"{path}: {len(arrivals)} arrivals and {len(drops)} drops of the reference")
+    settles = []
+    overshoots = []
+    for arrival in arrivals:
+        end = min([drop for drop in drops if drop > arrival], default=times[-1])
+        segment_times, segment_output = measure.between(times, output, arrival, end)
+        final = measure.final_value(segment_times, segment_output, FINAL_WINDOW)
+        settles.append(measure.settle_time(segment_times, segment_output, arrival, final, 1.0))
+        overshoots.append(round(measure.overshoot_db(segment_times, segment_output, arrival, final), OVERSHOOT_DIGITS))
+    return {
+        "settle_us": max(settles) * 1e6,
+        "overshoot_db": max(overshoots),
+        "overshoot_late_db": overshoots[0],
+        "overshoot_return_db": max(overshoots[1:], default=0.0),
+        "final_ua": final * 1e6,
+        "ictl_peak_v": max(control),
+        "ictl_headroom_v": min(rail - pin for rail, pin in zip(supply, control)),
+        "iref_peak_v": max(reference),
+    }
+
+
+BENCHES = {
+    "transfer": transfer,
+    "mismatch": mismatch,
+    "wakeup": wakeup,
+    "step": step,
+    "startup": startup,
+    "biasloss": biasloss,
+}
 
 
 def main(argv):

@@ -16,14 +16,28 @@ xmrc4 iref nc nr vss sky130_fd_pr__nfet_g5v0d10v5 w=3.9296 l=2 ad=1.1396 as=1.13
 xmpass iref pdb nb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pc from an uncascoded sink of three units, for the same reason as pb
+* four copies of the pc and nc branches, so that both settle within 2 us when the reference
+* returns while the chain starts up. one copy let the cascodes' gate charge hold pc low for 4 us.
 * w/l of 0.22 a unit sets about 0.5 to 0.7 V across every pmos unit
-xmpcs pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpcd pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcs1 pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcs2 pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcs3 pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcs4 pc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcd1 pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcd2 pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcd3 pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpcd4 pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * nc from a copy of the pc branch, so nc needs no cascode to start
-* quarter-width diode, about 0.4 to 0.55 V across every nmos unit
-xmncs nc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmncd nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* quarter-width diodes, about 0.4 to 0.55 V across every nmos unit
+xmncs1 nc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmncs2 nc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmncs3 nc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmncs4 nc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmncd1 nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncd2 nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncd3 nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncd4 nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up, iref spills into nc until the reference cascode conducts, off once settled
 xmsu iref iref nc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,4 +98,16 @@ xmcnc nc pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xmcpb pb pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcpc pc pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcpk pk pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, local nets
+cw_iref iref vss 20f
+cw_nr nr vss 10f
+cw_nb nb vss 30f
+cw_nc nc vss 20f
+cw_pb pb vss 30f
+cw_pc pc vss 20f
+cw_pk pk vss 20f
+cw_kp kp vss 15f
+cw_ko ko vss 10f
+cw_ks7 ks7 vss 10f
 .ends

@@ -3,20 +3,16 @@
 
 * cascode gates from w=5 l=8 diodes on unit sinks. they track the pmos threshold, so the diode
 * cascode stays saturated at 0.1 ua while the mains keep saturation at 12.5 ua.
-* the output cascodes have their own diode, so hold can clamp pcasout without disturbing in.
+* the output cascodes have their own diode, so their gate never moves with in.
 xpdd pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnsd nsd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnscd pcas nc nsd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdo pcasout pcasout vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnso nso nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsco pcasout nc nso vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* dump cascode gate, the same diode as pcasout
-xpdm pcasdump pcasdump vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnsm nsm nb nsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* its sink is cut once hold falls, so the weak release switch can take pcasdump all the way to vdd
-xswm nsw hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnscm pcasdump nc nsm vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 2.5 pf of gate to vdd, so that fast steps on the unit drains during hold do not reach OUT
+* through pcasout
+xcpo vdd pcasout vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascoded diode on in
 * mains w=40 l=4 near weak inversion hold in 0.9 to 1.3 v below vdd, cascodes w=40 l=1
@@ -42,7 +38,8 @@ xc7 out pcasout d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=
 xm8 d8 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc8 out pcasout d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* while hold is high the units steer into vss, so their drains never charge to vdd
+* while hold is high the dump gate sits at vss, so the units steer into vss and their drains stay
+* about a threshold above it, below where the output cascodes conduct
 xs1 vss pcasdump d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xs2 vss pcasdump d2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xs3 vss pcasdump d3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -52,15 +49,23 @@ xs6 vss pcasdump d6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd
 xs7 vss pcasdump d7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xs8 vss pcasdump d8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* hold clamps the output cascodes off, pd clamps the diode and its cascode
-xkpco pcasout holdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the dump is released by a weak switch (two l=20 in series), so it still carries the units while
-* pcasout slews down
-xkpdm pcasdump hold kpdm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkpdm2 kpdm hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkpdp pcasdump pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkin in pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkpcd pcas pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pcasout is never clamped, because a clamp kicks OUT through the cascodes' gate-drain capacitance
+* and their channel charge. hold takes the dump gate to vss over about 0.1 us and releases it through
+* a weak switch over about 1 us, so the units' current moves over gradually as their drains move.
+* the devices on pcasdump are small, so the pd and hold edges couple little into it.
+xkpdn pcasdump hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holdb falls about 0.3 us ahead of hold and pd on entry, and its slow edge turns this pull-down on
+* gradually, so that pcasdump moves down by under 10 V/us and OUT falls without a kick
+xkpde pcasdump holdb vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkpdp pcasdump pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the small switch takes hold, so that hold's rising edge couples through its gate only while the
+* pull-up still holds pcasdump; hold on the long device pushed pcasdump up and OUT with it by 10 %.
+xkpdm pcasdump hold kpdm vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkpdm2 kpdm pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* in is clamped only once the dump is on, because the clamp's gate edge couples into in
+xkin in pcasdump kin vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkin2 kin pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, local nets
 cw_pcas pcas vss 10f

@@ -9,47 +9,41 @@ xnscb pcas nc nsb vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.
 
 * nmos cascode gate, a w=1 l=8 diode on a unit source, about 1.5 to 1.6 v at every corner
 xpsn psn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpsnc ncas pc psn vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpsnc ncas pc psn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xndn ncas ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* t4 branch, cascoded diode on ob and six output units into jo
-* mains w=40 l=4 stay near weak inversion at 6.4 ua, cascodes w=40 l=1 for a low vsg
-xmb0 db0 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb0 ob pcas db0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1 db1 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb1 jo pcas db1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb2 db2 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb2 jo pcas db2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb3 db3 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb3 jo pcas db3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb4 db4 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb4 jo pcas db4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb5 db5 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb5 jo pcas db5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb6 db6 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcb6 jo pcas db6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* t4 branch, cascoded diode on ob and three output units into jo
+* mains w=160 l=20 for matching at 0.3 v of overdrive, cascodes w=80 l=1 for a low vsg
+xmb0 db0 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xcb0 ob pcas db0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmb1 db1 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xcb1 jo pcas db1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmb2 db2 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xcb2 jo pcas db2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmb3 db3 ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 nf=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xcb3 jo pcas db3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * t2 branch, diode of two units on o2 and five output units into the nmos diode
-xm2d0 d2d0 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2d0 d2d0 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2d0 o2 pcas d2d0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2d1 d2d1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2d1 d2d1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2d1 o2 pcas d2d1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2o0 d2o0 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2o0 d2o0 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2o0 nd pcas d2o0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2o1 d2o1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2o1 d2o1 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2o1 nd pcas d2o1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2o2 d2o2 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2o2 d2o2 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2o2 nd pcas d2o2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2o3 d2o3 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2o3 d2o3 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2o3 nd pcas d2o3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2o4 d2o4 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2o4 d2o4 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc2o4 nd pcas d2o4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * 1:1 nmos mirror sinks 2*t2 from jo
-* mains w=16 l=8 for 0.37 v of overdrive at 11.8 ua and low dibl
-xmn0 dn0 nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mains w=40 l=20 for matching at 0.35 v of overdrive and 11.8 ua
+xmn0 dn0 nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcn0 nd ncas dn0 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn1 dn1 nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn1 dn1 nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcn1 jo ncas dn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down clamps, l=1 for low leakage into ob and o2

@@ -59,36 +59,297 @@ def test_missing_vector_fails(tmp_path):
         post.transfer(str(tmp_path))
 
 
-def test_wakeup_figures(tmp_path):
-    times = [20e-6 * k / 4000 for k in range(4001)]
-    release = 1e-6
-    final = 12e-6
-    tau = 1e-6
+def trim_case(path, residue_db=0.03, best=20, jump_at=None, clip_at=None):
+    """Output falling 10 nA (about 0.09 dB) a code at x = 4.4, the target met at `best` plus residue_db."""
+    lsb = 10e-9
+    target = measure.ideal_output(4.4) * 10 ** ((post.TRIM_TARGET_DB + residue_db) / 20)
     output = []
-    for time in times:
-        if time < release + 2e-6:
-            output.append(1e-12)
-        else:
-            output.append(final * (1 - math.exp(-(time - release - 2e-6) / tau)))
-    enable = [3.3 if time < release else 0.0 for time in times]
-    write_raw(tmp_path / "wakeup.raw", {"time": times, "iout": output, "pd": enable}, "Transient Analysis")
-    figures = post.wakeup(str(tmp_path))
-    expected = 2e-6 - tau * math.log(1 - 10 ** (-1 / 20))
-    assert abs(figures["settle_us"] - expected * 1e6) < 0.02
-    assert figures["overshoot_db"] < 0.001
+    for code in range(64):
+        current = target - lsb * (code - best)
+        if jump_at is not None and code >= jump_at:
+            current -= lsb
+        if clip_at is not None and code >= clip_at:
+            current = 1e-12
+        output.append(current)
+    write_raw(path, {
+        "trim_codes": [float(code) for code in range(64)],
+        "trim_ictl": [44e-6] * 64,
+        "trim_iout": output,
+    })
+
+
+def mismatch_case(folder, errors=(0.3, -1.1, 0.7), **trim):
+    for suffix, error in zip(("", "_hot", "_cold"), errors):
+        transfer_case(folder / f"mismatch{suffix}.raw", error_db=error)
+    trim_case(folder / "trim.raw", **trim)
 
 
 def test_mismatch_reads_all_three_temperatures(tmp_path):
-    transfer_case(tmp_path / "mismatch.raw", error_db=0.3)
-    transfer_case(tmp_path / "mismatch_hot.raw", error_db=-1.1)
-    transfer_case(tmp_path / "mismatch_cold.raw", error_db=0.7)
+    mismatch_case(tmp_path, errors=(0.3, -1.1, 0.7))
     figures = post.mismatch(str(tmp_path))
     assert abs(figures["err_signed_db"] - 0.3) < 0.02
     assert abs(figures["err_signed_hot_db"] + 1.1) < 0.02
     assert abs(figures["err_peak_cold_db"] - 0.7) < 0.02
+    assert abs(figures["trim_drift_hot_db"] + 1.4) < 0.02
+    assert abs(figures["trim_drift_cold_db"] - 0.4) < 0.02
+
+
+def test_mismatch_trim_residue_keeps_its_sign(tmp_path):
+    mismatch_case(tmp_path, residue_db=0.03)
+    assert abs(post.mismatch(str(tmp_path))["trim_residue_db"] - 0.03) < 0.002
+    mismatch_case(tmp_path, residue_db=-0.04)
+    assert abs(post.mismatch(str(tmp_path))["trim_residue_db"] + 0.04) < 0.002
+
+
+def test_mismatch_largest_step(tmp_path):
+    mismatch_case(tmp_path)
+    assert abs(post.mismatch(str(tmp_path))["trim_step_lsb"] - 1.0) < 1e-6
+    mismatch_case(tmp_path, jump_at=41)
+    assert abs(post.mismatch(str(tmp_path))["trim_step_lsb"] - 2 * 63 / 64) < 1e-6
+
+
+def test_mismatch_step_ignores_clipped_codes(tmp_path):
+    mismatch_case(tmp_path, clip_at=50)
+    assert abs(post.mismatch(str(tmp_path))["trim_step_lsb"] - 1.0) < 1e-6
+    mismatch_case(tmp_path, clip_at=5)
+    assert post.main(["post", "mismatch", str(tmp_path)]) == 1
 
 
 def test_mismatch_without_the_hot_sweep_fails(tmp_path):
-    transfer_case(tmp_path / "mismatch.raw")
-    transfer_case(tmp_path / "mismatch_cold.raw")
+    mismatch_case(tmp_path)
+    (tmp_path / "mismatch_hot.raw").unlink()
     assert post.main(["post", "mismatch", str(tmp_path)]) == 1
+
+
+def test_mismatch_without_the_trim_sweep_fails(tmp_path, capsys):
+    mismatch_case(tmp_path)
+    (tmp_path / "trim.raw").unlink()
+    assert post.main(["post", "mismatch", str(tmp_path)]) == 1
+    assert "trim_step_lsb" not in capsys.readouterr().out
+
+
+def test_mismatch_short_trim_sweep_fails(tmp_path):
+    mismatch_case(tmp_path)
+    write_raw(tmp_path / "trim.raw", {
+        "trim_codes": [float(code) for code in range(32)],
+        "trim_ictl": [44e-6] * 32,
+        "trim_iout": [1e-6 - 1e-9 * code for code in range(32)],
+    })
+    assert post.main(["post", "mismatch", str(tmp_path)]) == 1
+
+
+WAKE_RELEASE_TIMES = (1e-6, 19e-6, 37e-6, 55e-6)
+WAKE_ENTRY_TIMES = (18e-6, 36e-6, 54e-6)
+WAKE_END = 72e-6
+
+
+def wake_case(path, final=5e-6, tau=0.5e-6, bump=None, kick=None):
+    """PD released four times and entered three times; each release rises 2 us after PD falls."""
+    times = [WAKE_END * k / 7200 for k in range(7201)]
+    output = []
+    enable = []
+    for time in times:
+        released = [release for release in WAKE_RELEASE_TIMES if release <= time]
+        entered = [entry for entry in WAKE_ENTRY_TIMES if entry <= time]
+        if not released or (entered and entered[-1] > released[-1]):
+            enable.append(3.3)
+            current = 1e-12
+            if kick is not None and entered and entered[-1] == WAKE_ENTRY_TIMES[kick[0]] and time - entered[-1] < 0.5e-6:
+                current = final * kick[1]
+            output.append(current)
+            continue
+        enable.append(0.0)
+        release = released[-1]
+        current = 1e-12
+        if time >= release + 2e-6:
+            current = final * (1 - math.exp(-(time - release - 2e-6) / tau))
+        if bump is not None and release == WAKE_RELEASE_TIMES[bump[0]]:
+            current += final * bump[1] * math.exp(-(((time - release - 4e-6) / 1e-6) ** 2))
+        output.append(max(current, 1e-12))
+    write_raw(path, {"time": times, "iout": output, "pd": enable}, "Transient Analysis")
+
+
+def wake_set(folder, **points):
+    for point in ("60u", "44u", "90u"):
+        options = dict(points.get(point, {}))
+        reference = options.pop("reference", 5e-6)
+        times = [10e-6 * k / 1000 for k in range(1001)]
+        write_raw(folder / f"wakeup_ref_{point}.raw", {"time": times, "iout": [reference] * len(times)},
+                  "Transient Analysis")
+        wake_case(folder / f"wakeup_{point}.raw", **options)
+
+
+def test_wakeup_settling_of_every_release(tmp_path):
+    wake_set(tmp_path)
+    figures = post.wakeup(str(tmp_path))
+    expected = 2e-6 - 0.5e-6 * math.log(1 - 10 ** (-1 / 20))
+    for suffix in ("", "_x44", "_x9"):
+        assert abs(figures[f"settle{suffix}_us"] - expected * 1e6) < 0.02
+        assert figures[f"overshoot{suffix}_db"] < 0.001
+        assert figures[f"settled_err{suffix}_db"] < 0.01
+        assert figures[f"entry_peak{suffix}_ratio"] <= 1.0
+    for number in range(1, 5):
+        assert abs(figures[f"settle_release{number}_us"] - expected * 1e6) < 0.02
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
+def test_wakeup_takes_the_worst_release(tmp_path, first, second):
+    wake_set(tmp_path, **{"60u": {"bump": (first, 0.8)}, "44u": {"bump": (second, 0.3)}})
+    figures = post.wakeup(str(tmp_path))
+    assert figures[f"overshoot_release{first + 1}_db"] > 1.0
+    assert figures["overshoot_release1_db" if first != 0 else "overshoot_release2_db"] < 0.001
+    assert figures["overshoot_db"] == figures[f"overshoot_release{first + 1}_db"]
+    assert 0.3 < figures["overshoot_x44_db"] < figures["overshoot_db"]
+
+
+def test_wakeup_settled_current_against_the_reference(tmp_path):
+    wake_set(tmp_path, **{"90u": {"reference": 5.5e-6}})
+    figures = post.wakeup(str(tmp_path))
+    assert abs(figures["settled_err_x9_db"] - 20 * math.log10(5.5 / 5)) < 0.01
+    assert figures["settled_err_db"] < 0.01
+    assert figures["settled_err_worst_db"] == figures["settled_err_x9_db"]
+    assert abs(figures["settled_worst_ratio"] - 5 / 5.5) < 1e-4
+    assert abs(figures["settled_x9_ratio"] - 5 / 5.5) < 1e-4
+
+
+def test_wakeup_entry_kick(tmp_path):
+    wake_set(tmp_path, **{"44u": {"kick": (1, 9.0)}})
+    figures = post.wakeup(str(tmp_path))
+    assert abs(figures["entry_peak_x44_ratio"] - 9.0) < 0.01
+    assert figures["entry_peak_ratio"] <= 1.0
+    assert figures["entry_peak_worst_ratio"] == figures["entry_peak_x44_ratio"]
+
+
+@pytest.mark.parametrize("kick, expected", [(1.00002, 1.0), (1.0003, 1.0003)])
+def test_wakeup_entry_ratio_resolution(tmp_path, kick, expected):
+    wake_set(tmp_path, **{"60u": {"kick": (0, kick)}})
+    figures = post.wakeup(str(tmp_path))
+    assert figures["entry_peak_ratio"] == expected
+    assert figures["entry_peak_worst_ratio"] == expected
+
+
+def test_wakeup_missing_record_fails(tmp_path):
+    wake_set(tmp_path)
+    (tmp_path / "wakeup_ref_90u.raw").unlink()
+    assert post.main(["post", "wakeup", str(tmp_path)]) == 1
+
+
+def test_wakeup_with_a_release_missing_fails(tmp_path):
+    wake_set(tmp_path)
+    path = tmp_path / "wakeup_60u.raw"
+    data = read_raw(str(path))
+    cut = [k for k, time in enumerate(data["time"]) if time < 50e-6]
+    write_raw(path, {name: [data[name][k] for k in cut] for name in ("time", "iout", "pd")}, "Transient Analysis")
+    with pytest.raises(measure.MeasureError, match="releases"):
+        post.wakeup(str(tmp_path))
+
+
+def start_case(folder, case, ramp_end, delay=1e-6, tau=0.5e-6, peak=0.0, final=5e-6, end=None):
+    end = end or ramp_end + 15e-6
+    times = [end * k / 3000 for k in range(3001)]
+    output = []
+    for time in times:
+        age = (time - ramp_end - delay) / tau
+        value = 1e-12 if age < 0 else final * (1 - math.exp(-age)) + final * peak * age * math.exp(1 - age)
+        output.append(value)
+    write_raw(folder / f"startup_{case}.raw",
+              {"time": times, "iout": output, "rampend": [ramp_end] * len(times)}, "Transient Analysis")
+
+
+def start_set(folder, reference=5e-6, **delays):
+    times = [5e-6 * k / 500 for k in range(501)]
+    write_raw(folder / "startup_ref.raw", {"time": times, "iout": [reference] * len(times)}, "Transient Analysis")
+    for case, ramp_end in (("ramp", 10e-6), ("zero", 1e-8), ("slow", 50e-6)):
+        start_case(folder, case, ramp_end, delay=delays.get(case, 1e-6))
+
+
+@pytest.mark.parametrize("slow_case", ["zero", "slow"])
+def test_startup_takes_the_slowest_case(tmp_path, slow_case):
+    start_set(tmp_path, **{slow_case: 4e-6})
+    figures = post.startup(str(tmp_path))
+    expected = -0.5e-6 * math.log(1 - 10 ** (-1 / 20))
+    assert abs(figures[f"settle_{slow_case}_us"] - (4e-6 + expected) * 1e6) < 0.02
+    assert abs(figures["settle_ramp_us"] - (1e-6 + expected) * 1e6) < 0.02
+    assert figures["settle_us"] == figures[f"settle_{slow_case}_us"]
+
+
+def test_startup_peak(tmp_path):
+    start_set(tmp_path)
+    start_case(tmp_path, "zero", 1e-8, peak=1.0)
+    figures = post.startup(str(tmp_path))
+    assert figures["peak_zero_db"] > 2.0
+    assert figures["peak_ramp_db"] < 0.001
+    assert figures["peak_db"] == figures["peak_zero_db"]
+
+
+def test_startup_settles_against_the_steady_supply(tmp_path):
+    start_set(tmp_path, reference=5e-6 * 10 ** (0.5 / 20))
+    figures = post.startup(str(tmp_path))
+    expected = -0.5e-6 * math.log(1 - 10 ** (-0.5 / 20))
+    assert abs(figures["settle_ramp_us"] - (1e-6 + expected) * 1e6) < 0.02
+    assert abs(figures["final_err_zero_db"] + 0.5) < 0.01
+    start_set(tmp_path, reference=5e-6 * 10 ** (1.5 / 20))
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        post.startup(str(tmp_path))
+    start_set(tmp_path, reference=5e-6 * 10 ** (-1.5 / 20))
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_missing_case_or_short_record_fails(tmp_path):
+    start_set(tmp_path)
+    (tmp_path / "startup_ref.raw").unlink()
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    start_set(tmp_path)
+    (tmp_path / "startup_slow.raw").unlink()
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    start_case(tmp_path, "slow", 50e-6, end=51e-6)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def loss_case(folder, bumps=(0.0, 0.0, 0.0), pin_peak=1.9, supply=3.3, final=5e-6, tau=0.5e-6):
+    times = [81e-6 * k / 8100 for k in range(8101)]
+    arrivals = (10e-6, 31e-6, 61e-6)
+    missing = ((0.0, 10e-6), (30e-6, 31e-6), (51e-6, 61e-6))
+    output = []
+    enable = []
+    control = []
+    for time in times:
+        absent = any(start <= time < end for start, end in missing)
+        enable.append(0.0 if absent else 1.0)
+        control.append(pin_peak if absent and time > 52e-6 else 1.6)
+        last = max([(arrival, bump) for arrival, bump in zip(arrivals, bumps) if arrival <= time], default=None)
+        if absent or last is None or time < last[0] + 2e-6:
+            output.append(1e-12)
+            continue
+        age = (time - last[0] - 2e-6) / tau
+        output.append(final * (1 - math.exp(-age)) + final * last[1] * age * math.exp(1 - age))
+    write_raw(folder / "biasloss.raw", {
+        "time": times, "iout": output, "enable": enable, "victl": control,
+        "viref": [1.2] * len(times), "supply": [supply] * len(times)}, "Transient Analysis")
+
+
+@pytest.mark.parametrize("bumps, worst", [((0.8, 0.0, 0.3), "late"), ((0.3, 0.0, 0.8), "return")])
+def test_biasloss_takes_the_worst_arrival(tmp_path, bumps, worst):
+    loss_case(tmp_path, bumps=bumps)
+    figures = post.biasloss(str(tmp_path))
+    other = "return" if worst == "late" else "late"
+    assert figures[f"overshoot_{worst}_db"] > 2.0
+    assert 0.3 < figures[f"overshoot_{other}_db"] < 1.0
+    assert figures["overshoot_db"] == figures[f"overshoot_{worst}_db"]
+    expected = 2e-6 - 0.5e-6 * math.log(1 - 10 ** (-1 / 20))
+    assert figures["settle_us"] >= expected * 1e6 - 0.02
+
+
+def test_biasloss_pin_headroom(tmp_path):
+    loss_case(tmp_path, pin_peak=3.5, supply=3.0)
+    figures = post.biasloss(str(tmp_path))
+    assert abs(figures["ictl_peak_v"] - 3.5) < 1e-9
+    assert abs(figures["ictl_headroom_v"] + 0.5) < 1e-9
+
+
+def test_biasloss_garbled_record_fails(tmp_path):
+    loss_case(tmp_path)
+    path = tmp_path / "biasloss.raw"
+    path.write_text(path.read_text().replace("e-0", "q-0", 1))
+    assert post.main(["post", "biasloss", str(tmp_path)]) == 1
