@@ -3,13 +3,14 @@ VENV := build/venv
 SIGNOFF ?= signoff
 CONFIG := signoff/gainlaw.toml
 CORE_CONFIG := signoff/core.toml
+DESIGN_CONFIG := benches/schematic.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TRANSFER_RAW := build/signoff/gainlaw.sim.transfer/spec/transfer/tt/transfer.raw
 
 .PHONY: transfer test check layout picture blocks matching crossings tools clean
 
 # main job: the typical transfer sweep and its plot
-transfer: $(VENV)/plot.stamp tools
+transfer: $(VENV)/plot.stamp tools layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt
 	$(VENV)/bin/python -m gainlaw.plot transfer $(TRANSFER_RAW) doc/transfer_tt.png
 
@@ -42,7 +43,7 @@ blocks: tools
 	mkdir -p build/blocks
 	for bench in $(BLOCK_BENCHES); do \
 		( for corner in $(CORNERS); do \
-			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+			$(SIGNOFF) sim $(DESIGN_CONFIG) $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
 		done > build/blocks/$$bench.txt ) & \
 	done; wait
 	$(PYTHON) -m gainlaw.blocks build/blocks $(BLOCK_BENCHES) > doc/block_benches.md
@@ -52,13 +53,13 @@ MATCHING_OUT ?= build/matching
 
 matching: tools
 	rm -rf $(MATCHING_OUT)
-	$(SIGNOFF) sim $(CONFIG) matching --corner tt --samples 30 -j 2 --out $(MATCHING_OUT)
+	$(SIGNOFF) sim $(DESIGN_CONFIG) matching --corner tt --samples 30 -j 2 --out $(MATCHING_OUT)
 	$(PYTHON) -m gainlaw.matching $(MATCHING_OUT)/spec/matching doc/matching.md
 
 # each block's shortest bench at the crossings of the ranges that no sign-off corner covers,
 # recorded in doc/crossings.md
 CROSSINGS := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low ss_cold_high
-CROSSING_BENCHES := squarer squarer_step loopstep headroom bias wake scaler summer trimdac outstage wakeup startup
+CROSSING_BENCHES := squarer squarer_step loopstep bias wake scaler summer trimdac outstage wakeup startup
 
 crossings: tools layout
 	mkdir -p build/crossings

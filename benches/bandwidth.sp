@@ -1,5 +1,4 @@
 umbra-gainlaw control-to-output bandwidth at x = 6
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=60u code=32
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
 umbra-gainlaw reference current missing at power-up, arriving late, dropped and returning, at x = 6
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=60u code=32
 

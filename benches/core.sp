@@ -6,6 +6,7 @@ vpd npd 0 dc 0
 rpd npd pd 1k
 vpdb npdb 0 dc {vdd}
 rpdb npdb pdb 1k
+vpre pre 0 dc 0
 
 * bias stand-in, cascoded unit diodes fed 2.55 uA
 ipb pb 0 dc 2.55u
@@ -23,12 +24,13 @@ xnc nc nc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 p
 * the first ramp drives the core from its inputs. the second holds ja at zero and drives SQb's input
 * node with the ideal x8 copy of SQa's square, so that SQb's law is seen alone and SQa's follows from the
 * ratio of the two runs.
-.param ka=0.07898 k2=0.15381 iu=0.2u iba=2.55u
+* ka and k2 are the scaler's ratios; SQb's input is ja^2 / jb2 (four copies of SQa's ja^2 / (8 IB), IB = 10.2 uA)
+.param ka=0.31592 k2=0.15381 iu=0.2u jb2=20.4u
 vx x 0 pwl(0 4.4 0.2m 4.4 20.2m 9.0 20.21m 4.4 20.4m 4.4 40.4m 9.0)
 vsel sel 0 pwl(0 0 20.2m 0 20.21m 1)
 bja 0 ja i={ka}*10u*v(x)*(1-v(sel))
 rja ja 0 1g
-bjb 0 xdut.jb i=v(sel)*pwr({ka}*10u*v(x),2)/{iba}
+bjb 0 xdut.jb i=v(sel)*pwr({ka}*10u*v(x),2)/{jb2}
 bj2 0 j2 i={k2}*10u*v(x)
 rj2 j2 0 1g
 bjo 0 jo i=2*{iu}*(pwr(0.348*v(x),4) - pwr(0.602*v(x),2) + 2.306*v(x) + 0.1118)
@@ -42,7 +44,7 @@ xl2 d2 d2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58
 vmo do oo 0
 xlo do do vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-xdut vdd 0 ja j2 jo ob o2 oo pd pdb pb pc nb nc core
+xdut vdd 0 ja j2 jo ob o2 oo pd pdb pre pb pc nb core
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 umbra-gainlaw headroom of the signal path at x = 9
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=90u code=32
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
 umbra-gainlaw matching decomposition, one mismatch sample
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=0 code=32
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
 umbra-gainlaw mismatch sample, one-point trim at x = 4.4, then the transfer sweep
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=44u code=0
 .csparam vdd_now={vdd}

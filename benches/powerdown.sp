@@ -1,5 +1,4 @@
 umbra-gainlaw supply current in power-down
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=90u code=32
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
 umbra-gainlaw start-up on a vdd ramp with pd low at x = 6
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=60u code=32 tramp=10u flat=0
 

@@ -1,5 +1,4 @@
 umbra-gainlaw small control steps at x = 4.4 and x = 9
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=43u code=32
 .include $ROOT/benches/fixture.inc

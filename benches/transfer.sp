@@ -1,5 +1,4 @@
 umbra-gainlaw transfer law, x from 3.2 to 9.04, trim at mid-code
-.include $ROOT/spice/core.sp
 .include $ROOT/spice/gainlaw.sp
 .param ictl=32u code=32
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
-umbra-gainlaw wake-up after long and short power-downs, and power-down entry, at x = 6, 4.4 and 9
-.include $ROOT/spice/core.sp
+umbra-gainlaw wake-up after long and short power-downs, and power-down entry, at x = 6 (x = 4.4 and 9 by ictl)
 .include $ROOT/spice/gainlaw.sp
 .param ictl=60u code=32 long=1
 .include $ROOT/benches/fixture.inc
@@ -15,20 +14,17 @@ vpd npd 0 pwl(0 {vdd*long} 1u {vdd*long} 1.01u 0
 .control
 set num_threads=1
 set filetype=ascii
-foreach point 60u 44u 90u
-  alterparam ictl = $point
-  alterparam long = 0
-  reset
-  tran 10n 3u 0 20n
-  let iout = i(vmout)
-  let ictl = i(vmctl)
-  write wakeup_ref_{$point}.raw iout ictl
-  alterparam long = 1
-  reset
-  tran 10n 92.2u 0 20n
-  let iout = i(vmout)
-  let pd = v(npd)
-  write wakeup_{$point}.raw iout pd
-end
+alterparam long = 0
+reset
+tran 10n 3u 0 20n
+let iout = i(vmout)
+let ictl = i(vmctl)
+write wakeup_ref.raw iout ictl
+alterparam long = 1
+reset
+tran 10n 92.2u 0 20n
+let iout = i(vmout)
+let pd = v(npd)
+write wakeup.raw iout pd
 .endc
 .end

@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before circuit work against the specification's
 corners, budgets and start-up cases. Each row is a failing case that the review
 showed for the first plan, the fix carried into the design, and the bench or
-run that now covers it. A second review added the rows marked R2.
+run that now covers it. A second review added the rows marked R2. Rows 10 to 19
+came from a review of the first whole-macro schematic, 20 to 25 from a review of
+the revised plan, and 26 and 27 from slips planted in copies of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -81,22 +83,112 @@ run that now covers it. A second review added the rows marked R2.
      - A trim set at 27 C leaves SQo's offset uncancelled at 125 C and -40 C,
        because the offset follows SQo's gm while the DAC's LSB stays fixed.
      - serious
-     - Not fixed. The mismatch bench now holds each sample's 27 C code and
-       sweeps again at 125 C and -40 C. Both rows miss (3.9 and 93.6 dB) and
-       are pending, mostly because the offsets themselves are too large.
+     - The DAC's step is now gm of a pair at SQo's loop density times a poly
+       string's drop, and follows the offset within about 6% cold and 3% hot.
+       The rows still miss, mostly from the offsets of the chain.
      - mismatch bench, rows error_mismatch_hot and error_mismatch_cold
    * - R2-2
      - The DAC's -256 to +248 nA misses 4 sigma of SQo's offset once every
        replica and mirror device is counted, and no row checked it.
      - serious
-     - Confirmed. Over 30 samples the chosen code spreads with a sigma of 19
-       codes and six samples end at code 0 or 63. SQo's loop devices need
-       about five times their gate area. Pending.
+     - SQo's devices are 20 um long. Its offset sigma is 87 nA, so trim_sigma
+       misses (about 9 codes against 8), while every code of the 30 samples
+       stays inside the range.
      - mismatch bench, rows trim_range and trim_sigma
    * - R2-3
      - The offsets of SQa, SQb and SQ2 pass through the chain untrimmed and
        can alone exceed the mismatch row.
      - serious
-     - Not fixed. The 30-sample run misses error_mismatch by far (15.3 dB),
-       and the share of each cell has not been separated yet. Pending.
-     - mismatch bench, row error_mismatch
+     - Separated by the matching bench and reduced in four recorded attempts,
+       see rows 10 and 21.
+     - mismatch bench, row error_mismatch; matching bench
+   * - 10
+     - Mismatch: 15.3 dB worst of 30 after the trim, about 2 dB of residual sigma near x = 6.2. SQa's offset is 70% of the variance, SQb's 16%, the ja copy 7%, and they act as a gain error that the trim at SQo cannot remove.
+     - serious
+     - Partly fixed. Four recorded resizing attempts (L = 20 um, subtraction from each cell's own IB sources, more current in SQa and SQb) bring the residual sigma to 0.50 dB and the worst sample to 1.29 dB from nominal. The budget of 0.30 to 0.34 dB needs about three times more current than 800 uA allows. error_mismatch stays unmet.
+     - error_mismatch; matching bench (make matching, Matching record)
+   * - 11
+     - With the 27 C code held, SQo's offset moves x1.16 at -40 C and x0.85 at 125 C while the fixed LSB moves the other way.
+     - serious
+     - The DAC's step is gm of a pair at SQo's loop density times a poly string's drop: x1.245 and x0.80 against the offset's x1.17 and x0.83. The rows still miss, mostly from the 27 C samples.
+     - error_mismatch_hot and error_mismatch_cold
+   * - 12
+     - At ss_hot, 3.0 V and x = 9 the squarer input nodes sit near 2.4 V and the feeds, xp4c and xk1 are in triode: -0.86 dB at 3.0 V against +0.06 dB at 3.6 V.
+     - serious
+     - Not fixed. Three cell changes that restore saturation cost more at 125 C than they save (see the design notes, Headroom at ss_hot and 3.0 V). error_corners misses there only.
+     - error_corners at both supplies; headroom bench at ss_hot and ss_cold
+   * - 13
+     - ff at -40 C gives +4.25 dB at x = 4.4.
+     - serious
+     - ff_cold corner added. The PMOS cascodes moved out of the l = 2 um model bin whose impact-ionisation current split main and replica.
+     - error_corners at ff_cold; squarer bench at ff_cold
+   * - 14
+     - Release after a short power-down overshoots 2.0 to 2.6 dB, and 11 dB at x = 4.4.
+     - serious
+     - The release is the same for any PD history: the chain is clamped and the hold restarts on every power-down, and a precharge phase pulls the interstage gates down during the hold.
+     - wakeup_time and wakeup_overshoot; wakeup_time_x44, wakeup_overshoot_x44, wakeup_time_x9, wakeup_overshoot_x9
+   * - 15
+     - Entering power-down kicks OUT to 45 to 49 uA for about 5 ns at x = 6.
+     - serious
+     - The entry is sequenced: holdb first on a slow edge, then hold, then pd about 0.48 us after the pin. pcasout is never clamped.
+     - pd_entry
+   * - 16
+     - IREF missing or dropped, then back: OUT spikes to 0.57 to 0.79 mA, and an ideal ICTL source drives the pin to 45 to 150 V.
+     - serious
+     - A bias-loss sense powers the chain down and restarts the hold, and clamps ICTL to VSS. The bench's control source has a compliance clamp.
+     - biasloss_overshoot and biasloss_ictl
+   * - 17
+     - The supply bench counted the load mirror's copy as the macro's current.
+     - minor
+     - The load's copy has its own bench supply.
+     - supply_current
+   * - 18
+     - Wire loads sat only on the top-level nets.
+     - minor
+     - Estimated loads inside the scaler, bias and wake blocks. The core is extracted from its layout in every sign-off bench.
+     - every bench; core_law on the extracted core
+   * - 19
+     - The self-biased bias block's start-up had no row, and a VDD ramp passed 8.8 dB over final at ff_hot.
+     - minor
+     - Row startup: 10 us ramp, zero state and a 100 us ramp, each against a reference at a steady supply.
+     - startup
+   * - 20
+     - The matching target left only 0.3 dB for the systematic error.
+     - serious
+     - Target taken as a peak sigma of 0.30 to 0.34 dB. Not reached, see 10.
+     - error_mismatch; matching bench
+   * - 21
+     - With VT-only mismatch width cancels in a current offset.
+     - serious
+     - Levers from sigma I/I proportional to 1/(L sqrt(I)): length, current and fewer devices, each attempt recorded.
+     - matching bench, Matching record
+   * - 22
+     - Working the cells nearer their law's range drops the low device to 4% of IB.
+     - serious
+     - Inputs stay within 1.4 IB at x = 9.
+     - squarer bench; transfer at ss_hot and 3.0 V
+   * - 23
+     - The DAC's PMOS units are non-monotonic in about a quarter of samples, and longer PMOS sources make pb six times heavier.
+     - serious
+     - String DAC, monotonic by construction, with every step within 1.07 LSB in 30 samples; the trim search tries every code. pb has a boost of sixteen unit branches during the hold.
+     - trim_step; wakeup and startup
+   * - 24
+     - At ff_cold SQo's main and replica differ by 0.28% of 2 IBo.
+     - serious
+     - PMOS cascodes at 4 um. The difference is 0.0041% of 2 IB or less at every corner.
+     - squarer bench at every corner; error_corners at ff_cold
+   * - 25
+     - About 140 uA counted as free against 800 uA with no margin.
+     - minor
+     - The resize kept the supply under 780 uA.
+     - supply_current
+   * - 26
+     - With a squarer loop's compensation left out, OUT oscillates at 8 to 11 MHz after a release, seen only as a slow wake-up.
+     - serious
+     - The wakeup bench compares the settled current with the same x held from the operating point, and the loop bench releases every loop from power-down at every corner (ripple 150 to 270% with the compensation removed, none with it).
+     - wakeup_settled; loopstep bench (make blocks)
+   * - 27
+     - Removing the bias block's start-up device moved no figure.
+     - minor
+     - The startup bench also starts from the zero state and at a 100 us ramp.
+     - startup

@@ -95,7 +95,6 @@ def mismatch(folder):
     return figures
 
 
-WAKE_POINTS = (("60u", ""), ("44u", "_x44"), ("90u", "_x9"))
 WAKE_RELEASES = 4
 FINAL_WINDOW = 2e-6
 ENTRY_WINDOW = 1e-6
@@ -139,28 +138,21 @@ def releases(path):
 
 
 def wakeup(folder):
-    figures = {}
-    settled = []
-    entries = []
-    for point, suffix in WAKE_POINTS:
-        reference = reference_current(os.path.join(folder, f"wakeup_ref_{point}.raw"))
-        results, peaks = releases(os.path.join(folder, f"wakeup_{point}.raw"))
-        figures[f"settle{suffix}_us"] = max(settle for settle, _, _ in results) * 1e6
-        figures[f"overshoot{suffix}_db"] = round(max(overshoot for _, overshoot, _ in results), OVERSHOOT_DIGITS)
-        figures[f"final{suffix}_ua"] = reference * 1e6
-        errors = [measure.db_ratio(final, reference) for _, _, final in results]
-        figures[f"settled_err{suffix}_db"] = abs(measure.worst(errors))
-        figures[f"settled{suffix}_ratio"] = 10 ** (measure.worst(errors) / 20)
-        figures[f"entry_peak{suffix}_ratio"] = max(peaks)
-        if not suffix:
-            for number, (settle, overshoot, _) in enumerate(results, 1):
-                figures[f"settle_release{number}_us"] = settle * 1e6
-                figures[f"overshoot_release{number}_db"] = round(overshoot, OVERSHOOT_DIGITS)
-        settled.append(measure.worst(errors))
-        entries.append(figures[f"entry_peak{suffix}_ratio"])
-    figures["settled_err_worst_db"] = abs(measure.worst(settled))
-    figures["settled_worst_ratio"] = 10 ** (measure.worst(settled) / 20)
-    figures["entry_peak_worst_ratio"] = max(entries)
+    # one control point a run; the rows at x = 4.4 and 9 run the same deck at their ictl
+    reference = reference_current(os.path.join(folder, "wakeup_ref.raw"))
+    results, peaks = releases(os.path.join(folder, "wakeup.raw"))
+    errors = [measure.db_ratio(final, reference) for _, _, final in results]
+    figures = {
+        "settle_us": max(settle for settle, _, _ in results) * 1e6,
+        "overshoot_db": round(max(overshoot for _, overshoot, _ in results), OVERSHOOT_DIGITS),
+        "final_ua": reference * 1e6,
+        "settled_err_db": abs(measure.worst(errors)),
+        "settled_ratio": 10 ** (measure.worst(errors) / 20),
+        "entry_peak_ratio": max(peaks),
+    }
+    for number, (settle, overshoot, _) in enumerate(results, 1):
+        figures[f"settle_release{number}_us"] = settle * 1e6
+        figures[f"overshoot_release{number}_db"] = round(overshoot, OVERSHOOT_DIGITS)
     return figures
 
 

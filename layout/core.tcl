@@ -337,16 +337,16 @@ proc squarer_rows {cell} {
     plain p [members $cell. p {*}]
 }
 
-# two banks of rows of about equal height: SQo and SQa on the left, SQ2, SQb and the x8 mirror on the right
+# two banks of rows of about equal height: SQo and SQ2 on the left, SQa, the u mirror and SQb on the right
 set bank 0
 squarer_rows xsqo
-squarer_rows xsqa
-set bank 1
 squarer_rows xsq2
-squarer_rows xsqb
+set bank 1
+squarer_rows xsqa
 matched p [members "" p {xud xu?}]
 plain p [members "" p {*}]
 plain n [members "" n {*}]
+squarer_rows xsqb
 
 load core -force
 box 0 0 0 0

@@ -2,9 +2,9 @@
 .subckt gainlaw vdd vss iref ictl out pd trim0 trim1 trim2 trim3 trim4 trim5
 
 xbias vdd vss iref pdr_i pdrb_i pb pc nb nc jo bias
-xwake vdd vss pd pd_i pdb_i pdr_i pdrb_i hold holdb pb pc nb nc ictl wake
+xwake vdd vss pd pd_i pdb_i pdr_i pdrb_i hold holdb pre pb pc nb nc ictl wake
 xscaler vdd vss ictl pd_i pdb_i pb pc nb nc ja j2 jo scaler
-xcore vdd vss ja j2 jo ob o2 oo pd_i pdb_i pb pc nb nc core
+xcore vdd vss ja j2 jo ob o2 oo pd_i pdb_i pre pb pc nb core
 xsummer vdd vss ob o2 jo pd_i pdb_i pb pc nb nc summer
 xtrim vdd vss trim0 trim1 trim2 trim3 trim4 trim5 oo pd_i pdb_i pb pc nb nc trimdac
 xout vdd vss oo out pd_i pdb_i hold holdb pb pc nb nc outstage
@@ -18,6 +18,7 @@ cw_pd pd_i vss 50f
 cw_pdb pdb_i vss 50f
 cw_hold hold vss 20f
 cw_holdb holdb vss 20f
+cw_pre pre vss 20f
 cw_ja ja vss 20f
 cw_j2 j2 vss 20f
 cw_jo jo vss 30f

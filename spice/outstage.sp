@@ -61,7 +61,9 @@ xkpdp pcasdump pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0
 * the small switch takes hold, so that hold's rising edge couples through its gate only while the
 * pull-up still holds pcasdump; hold on the long device pushed pcasdump up and OUT with it by 10 %.
 xkpdm pcasdump hold kpdm vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkpdm2 kpdm pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the long device sets the release, about 1 us at l = 8. at l = 16 OUT was still rising 2.4 us after
+* the hold at ff_hot, which took the wake-up past 10 us.
+xkpdm2 kpdm pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * in is clamped only once the dump is on, because the clamp's gate edge couples into in
 xkin in pcasdump kin vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * power-down buffers and hold timer
-.subckt wake vdd vss pdin pd pdb pdr pdrb hold holdb pb pc nb nc ictl
+.subckt wake vdd vss pdin pd pdb pdr pdrb hold holdb pre pb pc nb nc ictl
 
 * pd and pdb drivers
 * pd reaches the blocks about 0.5 us after the pin, through a slow rising edge on pdx, so that the
@@ -64,6 +64,16 @@ xmtb ramp lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 
 * with no bias the scaler's cascode is off, so ICTL is clamped to vss to keep the pin inside the rails
 xmcl ictl lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* precharge phase, high from the release until the ramp passes about a threshold, some us before
+* the hold ends. the interstage gates are pulled down meanwhile, because the chain's own small currents
+* slewed them from their power-down clamps past the hold. the weak pmos limits the crowbar current.
+xmp1n prx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1p prx ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2n prb prx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2p prb prx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3n pre prb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3p pre prb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense inverter, long channels to limit crowbar current on the slow ramp
 xms1n sx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

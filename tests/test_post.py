@@ -169,74 +169,63 @@ def wake_case(path, final=5e-6, tau=0.5e-6, bump=None, kick=None):
     write_raw(path, {"time": times, "iout": output, "pd": enable}, "Transient Analysis")
 
 
-def wake_set(folder, **points):
-    for point in ("60u", "44u", "90u"):
-        options = dict(points.get(point, {}))
-        reference = options.pop("reference", 5e-6)
-        times = [10e-6 * k / 1000 for k in range(1001)]
-        write_raw(folder / f"wakeup_ref_{point}.raw", {"time": times, "iout": [reference] * len(times)},
-                  "Transient Analysis")
-        wake_case(folder / f"wakeup_{point}.raw", **options)
+def wake_set(folder, reference=5e-6, **options):
+    times = [10e-6 * k / 1000 for k in range(1001)]
+    write_raw(folder / "wakeup_ref.raw", {"time": times, "iout": [reference] * len(times)}, "Transient Analysis")
+    wake_case(folder / "wakeup.raw", **options)
 
 
 def test_wakeup_settling_of_every_release(tmp_path):
     wake_set(tmp_path)
     figures = post.wakeup(str(tmp_path))
     expected = 2e-6 - 0.5e-6 * math.log(1 - 10 ** (-1 / 20))
-    for suffix in ("", "_x44", "_x9"):
-        assert abs(figures[f"settle{suffix}_us"] - expected * 1e6) < 0.02
-        assert figures[f"overshoot{suffix}_db"] < 0.001
-        assert figures[f"settled_err{suffix}_db"] < 0.01
-        assert figures[f"entry_peak{suffix}_ratio"] <= 1.0
+    assert abs(figures["settle_us"] - expected * 1e6) < 0.02
+    assert figures["overshoot_db"] < 0.001
+    assert figures["settled_err_db"] < 0.01
+    assert figures["entry_peak_ratio"] <= 1.0
     for number in range(1, 5):
         assert abs(figures[f"settle_release{number}_us"] - expected * 1e6) < 0.02
 
 
 @pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
 def test_wakeup_takes_the_worst_release(tmp_path, first, second):
-    wake_set(tmp_path, **{"60u": {"bump": (first, 0.8)}, "44u": {"bump": (second, 0.3)}})
+    wake_set(tmp_path, bump=(first, 0.8))
     figures = post.wakeup(str(tmp_path))
     assert figures[f"overshoot_release{first + 1}_db"] > 1.0
-    assert figures["overshoot_release1_db" if first != 0 else "overshoot_release2_db"] < 0.001
+    assert figures[f"overshoot_release{second + 1}_db"] < 0.001
     assert figures["overshoot_db"] == figures[f"overshoot_release{first + 1}_db"]
-    assert 0.3 < figures["overshoot_x44_db"] < figures["overshoot_db"]
 
 
 def test_wakeup_settled_current_against_the_reference(tmp_path):
-    wake_set(tmp_path, **{"90u": {"reference": 5.5e-6}})
+    wake_set(tmp_path, reference=5.5e-6)
     figures = post.wakeup(str(tmp_path))
-    assert abs(figures["settled_err_x9_db"] - 20 * math.log10(5.5 / 5)) < 0.01
-    assert figures["settled_err_db"] < 0.01
-    assert figures["settled_err_worst_db"] == figures["settled_err_x9_db"]
-    assert abs(figures["settled_worst_ratio"] - 5 / 5.5) < 1e-4
-    assert abs(figures["settled_x9_ratio"] - 5 / 5.5) < 1e-4
+    assert abs(figures["settled_err_db"] - 20 * math.log10(5.5 / 5)) < 0.01
+    assert abs(figures["settled_ratio"] - 5 / 5.5) < 1e-4
+    assert abs(figures["final_ua"] - 5.5) < 1e-6
 
 
 def test_wakeup_entry_kick(tmp_path):
-    wake_set(tmp_path, **{"44u": {"kick": (1, 9.0)}})
+    wake_set(tmp_path, kick=(1, 9.0))
     figures = post.wakeup(str(tmp_path))
-    assert abs(figures["entry_peak_x44_ratio"] - 9.0) < 0.01
-    assert figures["entry_peak_ratio"] <= 1.0
-    assert figures["entry_peak_worst_ratio"] == figures["entry_peak_x44_ratio"]
+    assert abs(figures["entry_peak_ratio"] - 9.0) < 0.01
 
 
 @pytest.mark.parametrize("kick, expected", [(1.00002, 1.0), (1.0003, 1.0003)])
 def test_wakeup_entry_ratio_resolution(tmp_path, kick, expected):
-    wake_set(tmp_path, **{"60u": {"kick": (0, kick)}})
+    wake_set(tmp_path, kick=(0, kick))
     figures = post.wakeup(str(tmp_path))
     assert figures["entry_peak_ratio"] == expected
-    assert figures["entry_peak_worst_ratio"] == expected
 
 
 def test_wakeup_missing_record_fails(tmp_path):
     wake_set(tmp_path)
-    (tmp_path / "wakeup_ref_90u.raw").unlink()
+    (tmp_path / "wakeup_ref.raw").unlink()
     assert post.main(["post", "wakeup", str(tmp_path)]) == 1
 
 
 def test_wakeup_with_a_release_missing_fails(tmp_path):
     wake_set(tmp_path)
-    path = tmp_path / "wakeup_60u.raw"
+    path = tmp_path / "wakeup.raw"
     data = read_raw(str(path))
     cut = [k for k, time in enumerate(data["time"]) if time < 50e-6]
     write_raw(path, {name: [data[name][k] for k in cut] for name in ("time", "iout", "pd")}, "Transient Analysis")

@@ -12,16 +12,17 @@ The exponential is the least-squares polynomial
 
 in current mode, squared once more, since e^x = (e^(0.5x))^2. Every signal device is a kit
 g5v0d10v5 transistor working in saturation. The squarer is an up-down MOS translinear loop
-(VGS1 + VGS3 = VGS2 + VGS4) with a local loop that forces its bias device, a lifted common source for
-its grounded pair, and a replica at zero input that supplies its bias subtraction.
+(VGS1 + VGS3 = VGS2 + VGS4) with a local loop that forces its bias device and a lifted common source for
+its grounded pair. SQa, SQb and SQ2 subtract their bias from copies of their own IB sources; SQo, whose
+offset the trim sets, subtracts a replica at zero input. Every matched device of the chain is 20 um long.
 
-    ICTL ─► scaler ─┬─ ja ─► SQa ─ u ─► x8 ─► SQb ─ x6 ──── 2·t4 ─┐
+    ICTL ─► scaler ─┬─ ja ─► SQa ─ u ─► x4 ─► SQb ─ x3 ──── 2·t4 ─┐
                     ├─ j2 ─► SQ2 ─────────────────── x2.5 ─ 2·t2 ─┤ jo = 2·Iy ─► SQo ─ Ix ─► outstage x8.45 ─► OUT
                     └─ j1 = 2·t1 ─────────────────────────────────┤                 ▲
     IREF ─► bias ─── pb pc nb nc, kd = 2·d ───────────────────────┘      trimdac ◄─ TRIM[5:0]
     PD ───► wake ─── pd, pdb to every block; hold keeps OUT steered to VSS until the chain has settled
 
-A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multiples are 1, 3, 2 and 5 of
+A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multiples are 4, 6, 2 and 5 of
 2.55 uA for SQa, SQb, SQ2 and SQo, and every cell input stays at or below 2.8 IB.
 
 ## Results
@@ -72,34 +73,60 @@ Rows that are not met, and the parts not built yet, are listed with their figure
 | block | file | function |
 |---|---|---|
 | bias | spice/bias.sp | IREF diode, cascoded PMOS and NMOS distribution (pb, pc, nb, nc), the constant kd |
-| wake | spice/wake.sp | PD buffers, hold timer on a kit MIM capacitor charged from pb |
+| wake | spice/wake.sp | PD sequencing, hold and precharge timer on a kit MIM capacitor, bias-loss sense |
 | scaler | spice/scaler.sp | ICTL diode and ratioed cascode mirrors: ja, j2 and j1 |
-| squarer | spice/squarer.sp | one up-down squarer loop with its replica and subtraction mirror |
-| core | spice/core.sp | SQa, SQb, SQ2 and SQo with the x8 interstage mirror |
-| summer | spice/summer.sp | x6 and x2.5 mirrors into the summing node jo |
-| trimdac | spice/trimdac.sp | six-bit PMOS DAC, 8 nA LSB, around SQo's subtraction |
+| squarer | spice/squarer.sp | the up-down squarer loop, the cell with a replica (SQo) and the cell subtracting its own IB copies |
+| core | spice/core.sp | SQa, SQb, SQ2 and SQo with the x4 interstage mirror; drawn by layout/core.tcl |
+| summer | spice/summer.sp | x3 and x2.5 mirrors into the summing node jo |
+| trimdac | spice/trimdac.sp | 63-unit poly string with a binary tap tree and a pair at SQo's loop density, 8 nA LSB |
 | outstage | spice/outstage.sp | cascoded PMOS mirror into OUT, steered to VSS during hold |
 | gainlaw | spice/gainlaw.sp | top level |
 
 ## Use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off
-command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. While rows are pending the run ends in `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `.ci/run`
+The project needs ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`, the
+sign-off command installed on the design machines. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. While rows are pending the run ends in `SIGNOFF OPEN` or `SIGNOFF FAIL`, and `.ci/run`
 prints `signoff/pending` first.
 
+    make test        # measurement tests (pytest), the core drawn from layout/core.tcl, then
+                     # signoff run signoff/gainlaw.toml and signoff run signoff/core.toml
     make transfer    # typical transfer sweep, writes doc/transfer_tt.png
-    make test        # measurement tests (pytest), then signoff run signoff/gainlaw.toml
+    make layout      # build/layout/core.mag from layout/core.tcl
+    make picture     # doc/core_layout.png from the extracted core (needs KLayout)
 
-`make blocks` runs the block benches (squarer law and step, bias, wake, scaler, summer, trimdac and
-outstage) at the four corners with `signoff sim` and writes doc/block_benches.md. The block benches are
-not tied to rows, so `signoff run` lists them as not run.
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/gainlaw.toml | models | every row of the specification and the project's own rows, with the core extracted from its layout and the other blocks as schematics |
+| signoff/core.toml | analog | the drawn core: DRC, LVS, its extraction and the row core_law, and the planted layout fault |
+| benches/schematic.toml | models | design benches on the schematic, for the make targets below; no row is judged |
+| benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
+
+`make blocks` runs the block benches (squarer law, step and loop release, headroom, bias, wake, scaler,
+summer, trimdac and outstage) at the five corners and writes doc/block_benches.md. `make matching` runs
+the matching decomposition over 30 samples and writes doc/matching.md. `make crossings` runs each block's
+shortest bench at the crossings and writes doc/crossings.md. These take longer than CI allows and are run
+by hand; their records are committed.
 
 Benches are plain ngspice decks under `benches/`. The transfer and mismatch benches ramp ICTL over
 40 ms instead of a DC sweep (see doc/design_notes.md). Python post scripts under `gainlaw/` read the
 ASCII raw files that the decks write and print the figures.
 
+## Layout
+
+The core (SQa, SQb, SQ2 and SQo with their bias sources, replica and subtraction mirrors and the x4
+interstage mirror) is drawn by layout/core.tcl, which reads spice/core.sp and spice/squarer.sp, places
+each finger as a unit device from the kit's generator, and wires the units on metal2 tracks and metal3
+drops and spines. Each squarer's matched loop devices (main and replica together) form one
+common-centroid array, its matched PMOS sources and mirrors another, with a dummy at both ends of every
+row and substrate or well taps above and below it. A long array is folded into an even number of rows
+that mirror each other. The cells sit in two banks joined by a bus below them.
+
+![drawn core](doc/core_layout.png)
+
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the bench that covers each case.
 - doc/design_notes.md: design failures met, their causes and fixes.
+- doc/matching.md: the matching decomposition and the resizing attempts (generated).
+- doc/block_benches.md and doc/crossings.md: the block benches at the corners and at the crossings (generated).

@@ -35,6 +35,40 @@ only after the loop moves Ib, about 0.3 us later. The cell's step bench shows th
 small change of Ix at J = 0.5 IB. It is a spike, not ringing, and the macro's step row (control to OUT)
 is below 1%.
 
+**Replica drift at ff and -40 C.** SQo's main loop and its replica differed by 0.28% of 2 IB with no
+mismatch at ff_cold (+4.3 dB at x = 4.4). The PMOS cascodes at l = 2 um sat in a model bin that draws 1 to
+9% of impact-ionisation current at ff and -40 C, and the two loops did not see it alike. Every PMOS
+cascode in the core is now 4 um long, and main and replica agree within 0.005% of 2 IB at every corner.
+
+**Step overshoot from the load gates.** With the loads xp2 and xp4 at w = 50n, l = 20 um the small-step
+overshoot through the macro reached 13.2% at ff_hot and 10.5% at ss_hot (limit 10%). Their gate on d2 is a
+pole inside the input node's loop, and the overshoot grew along the chain (1.1% on ja, 6.8% on jo).
+Halving their width gives 0.4 to 2.3% at every corner. Narrowing the ja mirror as well made its feed
+leave saturation at 3.0 V (-3.85 dB at ss_hot, x = 9), so that mirror kept its width.
+
+**Headroom at ss_hot and 3.0 V.** At x = 9 the squarer input nodes sit near 2.43 V (the lifted source at
+0.65 V plus VGS4 of 1.78 V), so the ja, j2 and jo feeds, the u copy, xp4c and xk1 lose 0.2 to 0.32 V of
+saturation margin and the transfer reads -1.60 dB at 3.0 V against -1.28 dB at 3.6 V. Three changes were
+tried. Loop devices twice as wide gave positive margins but an expansive law (+2.9 dB at tt). A wider
+lifted-source device (xmv 7.5n) with narrower xp2c, xp4c and xk1 gave every margin positive and the two
+supplies within 0.1 dB, but raised the own-source cells' zero-input drift at 125 C from -0.04 to -0.11% of
+2 IB (-2.0 dB at ss_hot, -1.86 dB at ff_hot). Putting SQb back on a replica to remove that drift drew
+821 uA. The cell stays as it was, and error_corners at ss_hot and 3.0 V is listed as unmet.
+
+**Interstage gates slewed after a release.** The power-down clamps hold ua (the gate of the u mirror,
+about 9,600 um^2) and each cell's d2 (the gate of xp2 and xp4) at VDD. After a release only SQa's output
+(0.6 to 4 uA) and M2's current took them down, which lasted up to 15 us at x = 4.4, and OUT overshot by
+5.3 dB at the cold corners when the hold let go of a chain still moving. The wake block now gives a
+precharge phase (pre) from the release until the hold ramp passes about a threshold, some 2 us before the
+hold ends, during which one unit pulls ua down and half a unit for each n pulls each d2 down. Three units
+on ua took it 0.25 V past its final value at x = 6, and the climb back outlasted the hold at x = 4.4.
+At ss_cold and 3.0 V the x = 6 release went from 9.0 us and 5.6 dB to 7.3 us and 0.7 dB.
+
+**Summer input gate at x = 4.4.** SQb's output at x = 4.4 is about 0.7 uA, and it slews the t4 mirror's
+gate (four w = 160, l = 20 um devices) from its power-down clamp for more than 10 us at ss_cold. At x = 4.4
+the output squarer's result is under 0.5% of its subtraction, so ob must settle to about 0.1% before OUT
+is within 1 dB. The x = 4.4 wake-up rows are not met at the slow and cold corners.
+
 ## Bias
 
 **Start-up deadlock.** pb needed nc and nc came from a diode fed by a pb unit, so zero current was a
@@ -52,6 +86,13 @@ pb now has four unit branches in parallel, and pc three.
 
 **Short PMOS cascodes in the scaler.** With L = 2 um cascodes the ratios moved by 0.55% at a 1.3 V output
 at ss_cold. The scaler's PMOS cascodes are L = 4 um (0.01%).
+
+**Bias loss.** With IREF missing the chain sat half on, and when IREF came back nb overshot to 2 V, pc fell
+to 0.4 V and the hold ended about 2 us before the chain settled (15.3 dB of overshoot at tt). While the bias
+is lost every block but the bias is now powered down, the bias keeps its own power-down from the pin alone
+(pdr, pdrb), the pc and nc drivers are four times wider, and the loss sense sinks three units against a
+stronger pull-up (a weak one missed a 1 us drop at ss_hot). The hold capacitor is 30 x 30 um. The overshoot
+is now 0.7 dB or less at every corner.
 
 ## Output stage and trim
 
@@ -81,19 +122,48 @@ released (6 dB of overshoot at tt). Units of w = 2, l = 2 settle four times fast
 from the same cell gate was also tried and settles with the bits, but its NMOS mirror at 256 nA moved the
 mid-code balance by about 1 LSB (0.95 dB at tt), so it was dropped.
 
+**Power-down entry kicked OUT.** The fast pd, pdb and hold edges and the pb boost switching on at entry
+pushed OUT up by 8 to 11% for about a nanosecond, through the output cascodes' gate-drain capacitance and
+channel charge. The entry is now sequenced: holdb falls first on a slow edge and takes the dump gate down
+gently, hold follows, and pd reaches the blocks last, about 0.48 us after the pin. The boost runs only
+from a release to the end of the hold. A 0.1 us pulse on the pin reached the dump at ff_cold and brought
+OUT back 24% high, so holdb's filter capacitor is 9 x 9 um.
+
+**Trim DAC of PMOS units.** The binary-weighted PMOS units at w = 2, l = 2 sat in weak inversion, about
+18% apart each, so a quarter of the samples were not monotonic at the mid-code step. The DAC is now a
+string of 63 res_high_po units fed 0.51 uA, a binary tap tree set by the pins, and an NMOS pair at SQo's
+loop density between the selected tap and tap 32. It is monotonic by construction, and its steps stay
+within 0.95 to 1.07 LSB in every sample. res_xhigh_po was not used, because ngspice loses its
+temperature coefficient and can give it a false operating point.
+
+**DAC tracking by accident.** The pair's tail first ran at the edge of saturation, so its current and the
+step's temperature ratio came from that edge. A foot diode at 2.04 uA now raises the pair's common source,
+and the step follows gm times the string's drop: x1.245 at -40 C and x0.80 at 125 C against SQo's offset
+at x1.17 and x0.83, about 6% too large cold and 3% too small hot.
+
+**Slow DAC release.** The string recharged through its junctions on 0.51 uA, 4.5 us after a release
+against a 2.5 us hold. Shorter units and a four times larger foot current settle it in about 1.5 us.
+
 **Release before the chain settled.** The squarer loops' compensation nodes start from VSS and charge at
 IB, so SQa's replica came up last and SQa's output was several times too large until about 3 us after
-power-down release. The hold capacitor is 18 x 18 um (it was 14.5 x 14.5 um), which releases OUT after the
-chain has settled at every corner.
+power-down release. The hold capacitor was raised from 14.5 x 14.5 um to 18 x 18 um, and later to
+30 x 30 um for the bias-loss case.
 
 ## Matching
 
-**Trim range.** In the first 30-sample mismatch run the chosen code spread over the whole DAC, with five
-samples at code 0 or 63, and the worst sample was 14.9 dB off after its trim. SQo's offset comes mostly
-from its loop devices (4 x 12 um fingers, 240 um^2 a device at n = 5), about 40 nA a device and 130 nA in
-all over main, replica and copies. Four sigma inside the DAC's 256 nA needs about five times that area,
-and the law ties the loop devices to L of about 12 um with the model's length bins ending at 20 um, so
-the fix is a change of the cell's geometry, not a size tweak. The rows stay pending with their figures.
+**Offsets through the chain.** The first 30-sample run missed the mismatch row by far (15.3 dB), with
+the chosen code spread over the whole DAC. The decomposition showed that SQa's and SQb's offsets act like
+a gain error that peaks near x = 6 and passes the one-point trim untouched. Four resizing attempts
+(every matched device at L = 20 um, subtraction from each cell's own IB sources in SQa, SQb and SQ2, more
+current in SQa and SQb, narrower loads) took the residual sigma from 2.0 to 0.50 dB and the worst trimmed
+sample to 1.29 dB from the nominal design, with the table in the Matching record (Resizing attempts).
+The budget needs about 0.30 to 0.34 dB. Current lowers the variance only as 1/I, which would take the
+chain far past 800 uA, and stacks would cut only the PMOS share while tripling the gate on pb, which the
+wake-up cannot slew in 10 us. The mismatch rows stay unmet with their best figures.
+
+**SQo's offset against the trim range.** With SQo's devices at L = 20 um its offset sigma is 87 nA, above
+the 64 nA that four sigma inside the DAC's half range needs. The chosen codes spread with a sigma of 9
+codes and stay inside the range in all 30 samples.
 
 ## Benches and simulator
 
@@ -102,9 +172,38 @@ every point of a DC sweep of the macro needed gmin stepping (about 1 s a point, 
 transfer and mismatch benches ramp ICTL over 40 ms in a transient instead. At tt the ramp matched a DC
 sweep within 0.003 dB at every x (run in scratch, both on the schematic).
 
+**Start-up bench read a wrong state as settled.** A trim pin source written as
+`v(vdd) * {floor(code/1)-2*floor(code/2)}` is pasted without parentheses, so TRIM0 to TRIM4 sat at 73.6 to
+4.6 V and the start-up settled 7.3 dB low, and the post settled each case against its own end. The bits
+have parentheses, and every start-up case is now judged against a reference run at a steady supply.
+
+**Loop bench bias too weak.** With one 2.55 uA unit as the bias stand-in, the pb net (about 36,000 um^2 of
+gate) recovered from the release kick with a 10 us time constant and every cell read a 14 us settle. The
+loop bench's stand-in is ten units at the same density, as the bias block's drivers are.
+
+**Matching bench clipped.** A sample with SQo's offset at -157 nA clipped the output to zero below
+x = 5 at code 32, and the bench's trim after the sweep could not restore it. The matching bench now
+cancels SQo's zero-input offset before each sample's sweep, so that it measures the chain's offsets.
+
+**Operating points of the trim search.** Each transient of the mismatch bench starts with an operating
+point that needs about 19 s of gmin stepping, and raising itl1 or gminsteps did not help. A start from
+uic ended in a wrong state at 1.5 mA. The search steps every code in one transient, so a sample costs four
+operating points.
+
 **Trapezoidal ringing.** The current through OUT's ammeter alternated between 4.2 and 5.4 uA from one
 time point to the next at x = 6, with every node voltage steady. The benches use gear integration.
 
 **Centring.** With the squarers' measured law the transfer error at tt ran from -1.13 to +0.18 dB.
 The output diode is w = 37.88 against 40 for each unit, which makes the output gain 8.45 and centres the
 error. The same knob sets the plan's 0.14 dB centring, so this changes no part of the method.
+
+## Layout
+
+**Latch-up tap distance.** Fingers of 50 um (xp2, xp4, xr1, xr2) and 40 um (replica cascodes) failed
+Magic's LU.2 and LU.3 (diffusion within 15 um of a tap), since the taps run above and below each row.
+Every device of the core has fingers of 24 um or less, set by nf in the schematic.
+
+**Core area.** Placed in a single stack of rows with one spine column per net, the core came to 1.2 by
+1.2 mm for 0.13 mm^2 of gate. Rows are now folded at 300 um (a matched array is cut into an even number of
+rows that mirror each other), nets whose spans do not overlap share a spine column, and the cells sit in
+two banks joined by a bus below them.
