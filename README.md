@@ -27,34 +27,50 @@ A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multi
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/gainlaw.toml` of this commit, on the schematic (the
-core is not drawn yet), worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
-(3.0 V, 125 C) and ff_hot (3.6 V, 125 C), or at tt where the row says so.
+Figures from `signoff run signoff/gainlaw.toml` and `signoff run signoff/core.toml` on the design of
+this commit, with the core extracted from its layout (capacitance only) and every other block as
+schematic. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
+(3.0 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), and where the row says so at 3.0 and
+3.6 V at every corner, or at tt where the specification names it alone.
 
 | row | specification | result | where | status |
 |---|---|---|---|---|
-| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.77 dB | tt | met |
-| error at every corner, typical code | within 1.5 dB | 1.35 dB | ss_hot | met |
-| error after one-point trim, 30 mismatch samples | within 1.5 dB | 15.3 dB | tt, sample 26 | not met |
-| wake-up to within 1 dB, x = 6 | 10 us or less | 3.97 us | ss_hot | met |
-| wake-up overshoot, x = 6 | under 2 dB | 1.34 dB | ff_hot | met |
-| power-down supply current | 1 uA or less | 0.025 uA | ff_hot | met |
-| supply current at x = 9 | 0.8 mA or less | 0.764 mA | tt | met |
-| overshoot on small ICTL steps (stability) | 10% or less | 3.5% | ss_hot | met |
+| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.74 dB | tt | met |
+| error at every corner and supply, typical code | within 1.5 dB | 1.70 dB | ss_hot, 3.0 V | not met |
+| error after one-point trim, 30 mismatch samples | within 1.5 dB | 1.68 dB | tt, sample 26 | not met |
+| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 10.69 us | ff_hot, 3.6 V | not met |
+| wake-up overshoot, x = 6 | under 2 dB | 1.85 dB | ff_cold, 3.0 V | met |
+| power-down supply current | 1 uA or less | 0.030 uA | ff_hot | met |
+| supply current at x = 9 | 0.8 mA or less | 0.732 mA | tt | met |
+| start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 4.04 us | ss_cold | met |
+| overshoot on small ICTL steps (stability) | 10% or less | 3.4% | ff_hot | met |
 | model against transistors | within 0.25 dB | no model yet | | pending |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 7.13 dB | ff_hot | not met |
-| control bandwidth at x = 6 (stretch) | 500 kHz or more | 596 kHz | tt | met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | not met |
+| control bandwidth at x = 6 (stretch) | 500 kHz or more | 174 kHz | tt | not met |
+| drawn core's square law, each squarer (core configuration) | within 2% | 1.11% | ff_hot | met |
 
-The supply current is under the specification but above the 650 uA design target. The wake-up at
-x = 9, recorded by the same bench, settles in 3.91 us or less with at most 1.01 dB of
-overshoot. The project's own rows on matching (the trimmed samples held at 125 C and -40 C, and the
-trim code's range and spread) are not met and are listed in `signoff/pending`.
+The project's own rows:
 
-The transfer at tt with the trim at mid-code, from `make transfer` (schematic):
+| row | limit | result | status |
+|---|---|---|---|
+| mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.75 and 2.11 dB | not met |
+| trim code range and spread | 1 to 62, sigma 8 codes | 14 to 48, sigma 8.96 | range met, spread not met |
+| largest step between neighbouring codes | 2 LSB | 1.06 LSB | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.22 us, 1.03 dB | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | never settles in 20 us at tt and the cold corners | not met |
+| settled current against the held value, x = 6 | within 0.2 dB | 0.014 dB | met |
+| OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | not met |
+| bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.82 dB, 1.83 V | met |
+
+The drawn core is 717 by 968 um (0.69 mm^2 in its bounding box, 0.11 mm^2 of gate), with 50 pF of
+wiring capacitance extracted; it passes Magic's DRC and the kit's KLayout deck, and matches its
+schematic in netgen. The supply current is under the specification but above the 650 uA design target.
+Every row that is not met, and the parts not built yet, are listed with their figures and causes in
+`signoff/pending`.
+
+The transfer at tt with the trim at mid-code, from `make transfer`:
 
 ![transfer at tt](doc/transfer_tt.png)
-
-Rows that are not met, and the parts not built yet, are listed with their figures in `signoff/pending`.
 
 ## Pins
 
