@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from gainlaw import measure, post  # noqa: E402
 
 
-def transfer(raw_path, png_path, title="transfer at tt, schematic"):
+def transfer(raw_path, png_path, title="transfer at tt, extracted core"):
     x_values, output = post.transfer_currents(raw_path)
     errors = measure.db_error(x_values, output)
     ideal = [measure.ideal_output(x) for x in x_values]

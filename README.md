@@ -68,7 +68,7 @@ schematic in netgen. The supply current is under the specification but above the
 Every row that is not met, and the parts not built yet, are listed with their figures and causes in
 `signoff/pending`.
 
-The transfer at tt with the trim at mid-code, from `make transfer`:
+The transfer at tt with the trim at mid-code and the core extracted, from `make transfer`:
 
 ![transfer at tt](doc/transfer_tt.png)
 

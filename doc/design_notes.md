@@ -149,6 +149,18 @@ IB, so SQa's replica came up last and SQa's output was several times too large u
 power-down release. The hold capacitor was raised from 14.5 x 14.5 um to 18 x 18 um, and later to
 30 x 30 um for the bias-loss case.
 
+**Wake-up at ff with the extracted core.** At ff the hold lasts about 7.3 us, and with the dump released
+through an l = 16 device OUT was still rising 2.4 us after it (ff_hot, 3.6 V, schematic), which read
+10.7 us with the core extracted. An l = 8 device gives 9.7 us on the schematic; l = 6 gained nothing more
+and let the entry ratio grow to 1.0025 at ss_cold. With the core extracted (about 50 pF of wiring
+capacitance) the release still takes 10.3 to 10.7 us at ff_hot and ff_cold, 3.6 V, so the slower
+interstage nodes and not the dump set it there, and wakeup_time is not met.
+
+**OUT still rising when PD comes.** The trim string settles with a tail of about 0.7 mV over more than
+10 us after a release, so OUT creeps up by a few parts in 1e4 until the next power-down. The entry row
+compares the 1 us after PD rises with the 1 us before, and the creep alone reads 1.0001 to 1.0016. It is
+listed as unmet.
+
 ## Matching
 
 **Offsets through the chain.** The first 30-sample run missed the mismatch row by far (15.3 dB), with
@@ -197,6 +209,10 @@ time point to the next at x = 6, with every node voltage steady. The benches use
 The output diode is w = 37.88 against 40 for each unit, which makes the output gain 8.45 and centres the
 error. The same knob sets the plan's 0.14 dB centring, so this changes no part of the method.
 
+**Core bench ratios.** After the resize the core bench still fed SQa with the old ja ratio (0.079 of
+ICTL against 0.316) and SQb with a square scaled for the old IB, and read 30 to 49% of law error at four
+corners. The bench now takes the scaler's present ratios and SQb's input as ja^2 / 20.4 uA.
+
 ## Layout
 
 **Latch-up tap distance.** Fingers of 50 um (xp2, xp4, xr1, xr2) and 40 um (replica cascodes) failed
@@ -206,4 +222,5 @@ Every device of the core has fingers of 24 um or less, set by nf in the schemati
 **Core area.** Placed in a single stack of rows with one spine column per net, the core came to 1.2 by
 1.2 mm for 0.13 mm^2 of gate. Rows are now folded at 300 um (a matched array is cut into an even number of
 rows that mirror each other), nets whose spans do not overlap share a spine column, and the cells sit in
-two banks joined by a bus below them.
+two banks joined by a bus below them. The core of this design is 717 by 968 um for
+0.11 mm^2 of gate, and its extraction adds about 50 pF of wiring capacitance across all nets.
