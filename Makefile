@@ -35,17 +35,24 @@ picture: layout
 
 check: test
 
-# block benches at the four corners, one background job a bench
+# block benches at the five corners: one job a bench and corner, JOBS at a time, each in its own folder
 BLOCK_BENCHES := squarer squarer_step loopstep headroom bias wake scaler summer trimdac outstage
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+JOBS ?= 6
+
+# $(call sweep,CONFIG,BENCHES,CORNERS,FOLDER) runs each bench at each corner and gathers FOLDER/BENCH.txt
+define sweep
+	rm -rf $(4); mkdir -p $(4)/run
+	for bench in $(2); do for corner in $(3); do echo $$bench $$corner; done; done | \
+		xargs -P $(JOBS) -n 2 sh -c '$(SIGNOFF) sim $(1) $$0 --corner $$1 -j 1 --out $(4)/run/$$0.$$1 \
+			> $(4)/$$0.$$1.out 2>&1; true'
+	for bench in $(2); do for corner in $(3); do \
+		grep -v '^Not a sign-off' $(4)/$$bench.$$corner.out || true; \
+	done > $(4)/$$bench.txt; done
+endef
 
 blocks: tools
-	mkdir -p build/blocks
-	for bench in $(BLOCK_BENCHES); do \
-		( for corner in $(CORNERS); do \
-			$(SIGNOFF) sim $(DESIGN_CONFIG) $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
-		done > build/blocks/$$bench.txt ) & \
-	done; wait
+	$(call sweep,$(DESIGN_CONFIG),$(BLOCK_BENCHES),$(CORNERS),build/blocks)
 	$(PYTHON) -m gainlaw.blocks build/blocks $(BLOCK_BENCHES) > doc/block_benches.md
 
 # matching decomposition over 30 mismatch samples, writes doc/matching.md
@@ -59,15 +66,10 @@ matching: tools
 # each block's shortest bench at the crossings of the ranges that no sign-off corner covers,
 # recorded in doc/crossings.md
 CROSSINGS := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low ss_cold_high
-CROSSING_BENCHES := squarer squarer_step loopstep bias wake scaler summer trimdac outstage wakeup startup
+CROSSING_BENCHES := squarer squarer_step loopstep bias wake scaler summer trimdac outstage startup
 
-crossings: tools layout
-	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do \
-		( for corner in $(CROSSINGS); do \
-			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
-		done > build/crossings/$$bench.txt ) & \
-	done; wait
+crossings: tools
+	$(call sweep,benches/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),build/crossings)
 	$(PYTHON) -m gainlaw.blocks --crossings build/crossings $(CROSSING_BENCHES) > doc/crossings.md
 
 tools:

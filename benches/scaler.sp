@@ -32,7 +32,8 @@ foreach vo 1.3 1.6 2.0
   alter vj1 dc = $vo
   dc ictl 20u 90u 1u
   let iin = i(vmeas)
-  let ea = abs(i(vja)/(0.07898*iin) - 1)*100
+  * drawn ratios: ja four 25 um fingers on thirteen of 24.35 um, j2 two of 24.34, j1 one of 29.2
+  let ea = abs(i(vja)/(0.31592*iin) - 1)*100
   let e2 = abs(i(vj2)/(0.15381*iin) - 1)*100
   let e1 = abs(i(vj1)/(0.09224*iin) - 1)*100
   if vecmax(ea) > worst_a

@@ -30,18 +30,19 @@ xdut vdd 0 ob o2 jo pd pdb pb pc nb nc summer
 
 .control
 set num_threads=1
-let err6 = 0
+let err3 = 0
 let err25 = 0
 let obmin = 10
 let o2min = 10
 foreach vj 2.1 1.5
   alter vjo dc = $vj
   alter io2 dc = 0
-  dc iob 0.3u 6.4u 0.05u
-  let r6 = abs(i(vjo)/i(vmob)/6 - 1)
-  meas dc e6 max r6
+  * t4: three output units on one diode unit, ob up to 12.9 ua at x = 9
+  dc iob 0.3u 13u 0.1u
+  let r3 = abs(i(vjo)/i(vmob)/3 - 1)
+  meas dc e3 max r3
   meas dc vob min v(ob)
-  let err6 = max(err6, e6)
+  let err3 = max(err3, e3)
   let obmin = min(obmin, vob)
   alter iob dc = 0
   dc io2 1u 4.7u 0.05u
@@ -51,10 +52,10 @@ foreach vj 2.1 1.5
   let err25 = max(err25, e25)
   let o2min = min(o2min, vo2)
 end
-let ratio_err_x6_pct = 100*err6
+let ratio_err_x3_pct = 100*err3
 let ratio_err_x2p5_pct = 100*err25
 let ob_min_v = obmin
 let o2_min_v = o2min
-print ratio_err_x6_pct ratio_err_x2p5_pct ob_min_v o2_min_v
+print ratio_err_x3_pct ratio_err_x2p5_pct ob_min_v o2_min_v
 .endc
 .end

@@ -118,6 +118,9 @@ prints `signoff/pending` first.
 | benches/schematic.toml | models | design benches on the schematic, for the make targets below; no row is judged |
 | benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
 
+A whole `.ci/run` took 45 minutes on 8 cores for the design of this commit, most of it the 30 mismatch samples and the
+wake-up runs, against the 30 minutes aimed at.
+
 `make blocks` runs the block benches (squarer law, step and loop release, headroom, bias, wake, scaler,
 summer, trimdac and outstage) at the five corners and writes doc/block_benches.md. `make matching` runs
 the matching decomposition over 30 samples and writes doc/matching.md. `make crossings` runs each block's

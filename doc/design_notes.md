@@ -213,6 +213,11 @@ error. The same knob sets the plan's 0.14 dB centring, so this changes no part o
 ICTL against 0.316) and SQb with a square scaled for the old IB, and read 30 to 49% of law error at four
 corners. The bench now takes the scaler's present ratios and SQb's input as ja^2 / 20.4 uA.
 
+**Scaler and summer bench ratios.** The same resize left the scaler bench judging ja against 0.079 of ICTL
+and the summer bench judging t4 as x6, so `make blocks` printed 300% and 50% ratio errors at every corner
+while the macro's transfer was right. The benches now take the drawn ratios (ja 0.316 of ICTL, t4 x3, with
+ob swept to 13 uA, its value at x = 9), and read 0.007 to 0.020% and 0.03 to 0.06%.
+
 ## Layout
 
 **Latch-up tap distance.** Fingers of 50 um (xp2, xp4, xr1, xr2) and 40 um (replica cascodes) failed
