@@ -7,7 +7,7 @@ DESIGN_CONFIG := benches/schematic.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TRANSFER_RAW := build/signoff/gainlaw.sim.transfer/spec/transfer/tt/transfer.raw
 
-.PHONY: transfer test check layout picture blocks matching crossings tools clean
+.PHONY: transfer test check layout picture blocks matching crossings model cases datasheet tools clean
 
 # main job: the typical transfer sweep and its plot
 transfer: $(VENV)/plot.stamp tools layout
@@ -15,7 +15,7 @@ transfer: $(VENV)/plot.stamp tools layout
 	$(VENV)/bin/python -m gainlaw.plot transfer $(TRANSFER_RAW) doc/transfer_tt.png
 
 # measurement tests, the core drawn from its script, then the whole sign-off of both configurations
-test: $(VENV)/test.stamp tools layout
+test: $(VENV)/test.stamp $(VENV)/plot.stamp tools layout
 	$(VENV)/bin/python -m pytest -q tests
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -71,6 +71,27 @@ CROSSING_BENCHES := squarer squarer_step loopstep bias wake scaler summer trimda
 crossings: tools
 	$(call sweep,benches/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),build/crossings)
 	$(PYTHON) -m gainlaw.blocks --crossings build/crossings $(CROSSING_BENCHES) > doc/crossings.md
+
+# the model's parameters at eight temperatures, then its fine sweeps, TGC ramp, noise and mismatch,
+# recorded in doc/model.md with its plots
+MODEL_TEMPS := -40,-15,0,27,55,85,105,125
+
+model: tools layout $(VENV)/plot.stamp
+	rm -rf build/model
+	$(SIGNOFF) sim benches/model.toml model_sweep --corner tt --at temp=$(MODEL_TEMPS) -j $(JOBS) --out build/model
+	$(VENV)/bin/python -m gainlaw.model sweeps build/model doc
+
+# the datasheet's plots from a finished sign-off run of signoff/gainlaw.toml (make test or .ci/run)
+SIGNOFF_RUN ?= build/signoff/gainlaw
+
+datasheet: $(VENV)/plot.stamp
+	$(VENV)/bin/python -m gainlaw.plot corners $(SIGNOFF_RUN) doc/transfer_corners.png
+	$(VENV)/bin/python -m gainlaw.plot mismatch $(SIGNOFF_RUN) doc/mismatch_samples.png
+	$(VENV)/bin/python -m gainlaw.plot wakeup $(SIGNOFF_RUN) doc/wakeup_corners.png
+
+# raw files that ngspice writes for the reader's tests
+cases:
+	cd tests/cases && ngspice -b rawcases.sp > /dev/null
 
 tools:
 	@for tool in ngspice magic $(SIGNOFF); do \

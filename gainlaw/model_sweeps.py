@@ -1,0 +1,265 @@
+"""What the model runs beyond CI: fine x sweeps over temperature, a TGC ramp, band noise and mismatch.
+
+Reads the parameters.json files of `signoff sim ... model --at temp=...` under RUNS and writes
+DOC/model.md with its plots. Every figure there comes from the model with parameters from those runs.
+"""
+
+import glob
+import math
+import os
+import sys
+
+import numpy as np
+
+from gainlaw import model
+
+FINE_X = np.linspace(4.4, 9.0, 461)
+RAMP_SECONDS = 5e-3
+RAMP_POINTS = 5001
+TRIM_X = 4.4
+# the transistors' control bandwidth at x = 6, bandwidth row of the sign-off run at tt
+CONTROL_BANDWIDTH = 174e3
+
+# random mirror and copy ratios, sigma, from the matching record (make matching, tt, 30 samples)
+RATIO_SIGMA = {"ratio_a": 0.0018, "ratio_2": 0.0032, "ratio_1": 0.0039, "interstage": 0.0024,
+               "summer_b": 0.0028, "summer_2": 0.0045}
+
+# translinear loops: four nfet_g5v0d10v5 of W = 6.7 n um and L = 20 um, n bias units each, at the
+# plan's overdrive; SQo's replica loop adds its own four devices
+LOOP_AREA = {cell: 6.7 * units * 20 for cell, units in model.BIAS_UNITS.items()}
+LOOP_OVERDRIVE = 0.35
+LOOP_COUNT = {"a": 1, "b": 1, "2": 1, "o": 2}
+
+
+# SQa, SQb and SQ2 offsets in dB per sigma after the trim, and the measured residual sigma at its peak,
+# from the matching record (make matching, tt, 30 samples, attempt 4)
+MATCHING_BENCH_DB = {"SQa": 0.257, "SQb": 0.199, "SQ2": 0.100}
+MATCHING_BENCH_SIGMA = 0.501
+
+
+def row_value(rows, prefix):
+    return next(value for label, value in rows if label.startswith(prefix + " "))
+
+
+def loop_sigma(cell):
+    return model.loop_offset_sigma([("n", LOOP_AREA[cell])] * 4 * LOOP_COUNT[cell])
+
+
+def perturbed_output(x, p, errors, trim_current=0.0):
+    """Iout with relative ratio errors and loop threshold errors (V) applied, and a trim current added."""
+    laws, constants = p.laws, p.constants
+    ictl = x * model.CONTROL_UNIT
+    ja = laws["ratio_a"](x) * ictl * (1 + errors.get("ratio_a", 0))
+    j2 = laws["ratio_2"](x) * ictl * (1 + errors.get("ratio_2", 0))
+    j1 = laws["ratio_1"](x) * ictl * (1 + errors.get("ratio_1", 0))
+
+    u = model.squarer_with_offset(ja, "a", errors.get("delta_a", 0), LOOP_OVERDRIVE)
+    jb = model.INTERSTAGE_GAIN * u * (1 + errors.get("interstage", 0))
+    ob = laws["law_b"](ja) * model.squarer_with_offset(jb, "b", errors.get("delta_b", 0), LOOP_OVERDRIVE)
+    o2 = laws["law_2"](j2) * model.squarer_with_offset(j2, "2", errors.get("delta_2", 0), LOOP_OVERDRIVE)
+    jo = (constants["summer_b"] * (1 + errors.get("summer_b", 0)) * ob
+          - constants["summer_2"] * (1 + errors.get("summer_2", 0)) * o2 + j1 + laws["kd"](x))
+
+    oo = laws["law_o"](jo) * model.squarer_with_offset(jo, "o", errors.get("delta_o", 0), LOOP_OVERDRIVE)
+    return laws["gain"](x) * (oo + laws["trim_mid"](x) + trim_current)
+
+
+def mismatch(p):
+    """dB per sigma of each source after a one-point trim at x = 4.4, and the trim residue."""
+    nominal = perturbed_output(FINE_X, p, {})
+    nominal_trim_point = perturbed_output(TRIM_X, p, {})
+    gain = p.laws["gain"](TRIM_X)
+    sources = {f"SQ{cell} loop, {loop_sigma(cell) * 1e3:.2f} mV": {f"delta_{cell}": loop_sigma(cell)}
+               for cell in ("a", "b", "2", "o")}
+    sources.update({f"{name}, {sigma * 100:.2f}%": {name: sigma} for name, sigma in RATIO_SIGMA.items()})
+    rows = []
+    total = np.zeros_like(FINE_X)
+    for label, errors in sources.items():
+        shifted = perturbed_output(TRIM_X, p, errors)
+        trim_current = (nominal_trim_point - shifted) / gain
+        trimmed = perturbed_output(FINE_X, p, errors, trim_current)
+        change = 20 * np.log10(trimmed / nominal)
+        rows.append((label, float(np.max(np.abs(change)))))
+        total += change ** 2
+
+    # residue of a trim that lands within half an LSB, uniform, so sigma = LSB / sqrt(12)
+    residue = abs(p.constants["trim_step"]) / math.sqrt(12)
+    change = 20 * np.log10(perturbed_output(FINE_X, p, {}, residue) / nominal)
+    rows.append((f"trim residue, {residue * 1e9:.2f} nA", float(np.max(np.abs(change)))))
+    total += change ** 2
+    sigma = np.sqrt(total)
+    peak = int(np.argmax(sigma))
+    return rows, float(sigma[peak]), float(FINE_X[peak])
+
+
+def tgc_ramp(p):
+    """Output along a 5 ms ramp of Ictl from 44 to 90 uA, against the ideal exponential."""
+    time = np.linspace(0, RAMP_SECONDS, RAMP_POINTS)
+    x = 4.4 + (9.0 - 4.4) * time / RAMP_SECONDS
+    current = model.output(x, p)
+    return time, x, current, model.error_db(x, current)
+
+
+def find_runs(folder):
+    runs = []
+    for path in sorted(glob.glob(os.path.join(folder, "**", "parameters.json"), recursive=True)):
+        p = model.Parameters.load(path)
+        parts = p.label.split()
+        runs.append((float(parts[1]), p))
+    if not runs:
+        raise model.ModelError(f"no parameters.json under {folder}")
+    return sorted(runs, key=lambda run: run[0])
+
+
+def plots(runs, typical, ramp, doc):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for temp, p in runs:
+        axis.plot(FINE_X, model.error_db(FINE_X, model.output(FINE_X, p)), label=f"{temp:g} C")
+    axis.set_xlabel("x = Ictl / 10 uA")
+    axis.set_ylabel("error against 100 uA e^(x-9), dB")
+    axis.set_title("model, tt, 3.3 V, trim at mid-code")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(doc, "model_temperature.png"))
+    plt.close(figure)
+
+    time, x, current, error = ramp
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(time * 1e3, error)
+    axis.set_xlabel("time, ms (Ictl 44 to 90 uA)")
+    axis.set_ylabel("error, dB")
+    axis.set_title("model, 5 ms TGC ramp, tt, 27 C")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(doc, "model_tgc_ramp.png"))
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for x_point, spectrum in sorted(typical.noise.items()):
+        axis.loglog(spectrum["frequency"], np.asarray(spectrum["density"]) * 1e12, label=f"x = {x_point:g}")
+    axis.axvspan(*model.NOISE_BAND, alpha=0.15)
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("output noise, pA/rtHz")
+    axis.set_title(".noise of the macro, tt, 27 C, thermal only")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(doc, "model_noise.png"))
+    plt.close(figure)
+
+
+def report(runs, folder):
+    typical = min(runs, key=lambda run: abs(run[0] - 27))[1]
+    lines = [
+        "<!-- generated by python3 -m gainlaw.model sweeps from `make model`; edits here are overwritten -->",
+        "# Model",
+        "",
+        "The model in gainlaw/model.py composes the macro's law from its blocks: the scaler's copies of",
+        "Ictl, the cascade of SQa, the x4 mirror and SQb, SQ2, the summer's gains, SQo, the trim DAC and",
+        "the output gain, each measured in a block run of the same corner and temperature with the chain",
+        "opened at SQo's input. The runs below are `make model`, that is `signoff sim benches/model.toml",
+        f"model_sweep --corner tt --at temp=...` with the core extracted, read from {folder}. Every figure on this page comes",
+        "from the model with those parameters, except the agreement column, which compares it with the",
+        "transistor sweep of the same run.",
+        "",
+        "## Temperature",
+        "",
+        "| temperature | peak error, x 4.4 to 9 | at x | model against transistors | VDD current in power-down | OUT in power-down |",
+        "|---|---|---|---|---|---|",
+    ]
+    for temp, p in runs:
+        error = model.error_db(FINE_X, model.output(FINE_X, p))
+        peak = int(np.argmax(np.abs(error)))
+        agree = p.constants.get("agree_db")
+        agree_text = f"{agree:.3f} dB" if agree is not None else "not recorded"
+        lines.append(f"| {temp:g} C | {error[peak]:+.2f} dB | {FINE_X[peak]:.2f} | {agree_text} | "
+                     f"{p.constants['idd_pd'] * 1e9:.2f} nA | {p.constants['iout_pd'] * 1e12:.1f} pA |")
+
+    time, x, current, error = ramp = tgc_ramp(typical)
+    delay = 1 / (2 * math.pi * CONTROL_BANDWIDTH)
+    ramp_rate = (9.0 - 4.4) / RAMP_SECONDS
+    lines += [
+        "",
+        "## TGC ramp",
+        "",
+        "Ictl ramps from 44 to 90 uA in 5 ms at 27 C, so the output should rise 40 dB along an exact",
+        "exponential. The model is quasi-static. The control bandwidth of the transistors, "
+        f"{CONTROL_BANDWIDTH / 1e3:.0f} kHz at x = 6",
+        f"(bandwidth row, sign-off run at tt), delays the output by about {delay * 1e6:.2f} us, which is "
+        f"{delay * ramp_rate:.5f} of x, or {8.686 * delay * ramp_rate:.4f} dB, on this ramp.",
+        "",
+        f"The output's error over the ramp runs from {error.min():+.2f} to {error.max():+.2f} dB, and its",
+        f"slope from {np.min(np.diff(20 * np.log10(current)) / np.diff(x)):.2f} to "
+        f"{np.max(np.diff(20 * np.log10(current)) / np.diff(x)):.2f} dB per unit of x against 8.69 for",
+        "the exact law.",
+        "",
+        "![TGC ramp](model_tgc_ramp.png)",
+        "",
+        "## Noise",
+        "",
+        "The output current noise comes from .noise of the whole macro at 27 C (Sparse solver). The",
+        "kit's g5v0d10v5 models carry no flicker noise, so these figures are thermal only. The model",
+        "rejects a negative density, which the kit's fully-on NMOS switches can read; every point here",
+        "is positive.",
+        "",
+        "| x | Iout | noise, 30 to 80 kHz | signal to noise |",
+        "|---|---|---|---|",
+    ]
+    for x_point, spectrum in sorted(typical.noise.items()):
+        rms = model.band_noise(spectrum["frequency"], spectrum["density"])
+        current_x = float(model.output(x_point, typical))
+        lines.append(f"| {x_point:g} | {current_x * 1e6:.2f} uA | {rms * 1e9:.3f} nA rms | "
+                     f"{20 * math.log10(current_x / rms):.1f} dB |")
+
+    rows, sigma, where = mismatch(typical)
+    lines += [
+        "",
+        "![noise density](model_noise.png)",
+        "",
+        "## Mismatch",
+        "",
+        "Each squarer loop's threshold error moves its output by 2 IB delta / Vov and its square by",
+        "-delta / Vov, after the translinear analysis in Wide Range High Precision CMOS Exponential",
+        "Circuit Based on Linear Least Squares Approach, Sec. 5. The loop sigma comes from the kit's",
+        "8.2 mV um for four 20 um long devices (eight for SQo with its replica) at 0.35 V of overdrive.",
+        "The random ratio sigmas are the matching record's. Each source is trimmed out at x = 4.4 as the",
+        "one-point trim does, and the trim's residue is half an LSB, uniform.",
+        "",
+        "| source, sigma | peak dB per sigma after the trim |",
+        "|---|---|",
+    ]
+    lines += [f"| {label} | {value:.3f} |" for label, value in rows]
+    lines += [
+        "",
+        f"Together they give a residual sigma of {sigma:.3f} dB at its peak, x = {where:.2f}, at 27 C.",
+        "",
+        "The matching bench, from each cell's whole offset at zero input, read "
+        + ", ".join(f"{value:.3f}" for value in MATCHING_BENCH_DB.values()),
+        f"dB per sigma for {', '.join(MATCHING_BENCH_DB)}; the loop's threshold term alone gives "
+        + ", ".join(f"{row_value(rows, 'SQ' + cell) / MATCHING_BENCH_DB['SQ' + cell]:.0%}"
+                    for cell in ('a', 'b', '2')) + " of that.",
+        "The rest is the mismatch of each cell's IB sources and output copies, which this estimate leaves",
+        f"out; the bench's own residual sigma peaks at {MATCHING_BENCH_SIGMA:.3f} dB, above this {sigma:.3f} dB.",
+        "",
+        "![model over temperature](model_temperature.png)",
+        "",
+    ]
+    return "\n".join(lines), typical, ramp
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m gainlaw.model sweeps RUNS DOC", file=sys.stderr)
+        return 2
+    folder, doc = argv
+    runs = find_runs(folder)
+    text, typical, ramp = report(runs, folder)
+    with open(os.path.join(doc, "model.md"), "w") as handle:
+        handle.write(text)
+    plots(runs, typical, ramp, doc)
+    return 0

@@ -44,7 +44,7 @@ schematic. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0
 | supply current at x = 9 | 0.8 mA or less | 0.732 mA | tt | met |
 | start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 4.04 us | ss_cold | met |
 | overshoot on small ICTL steps (stability) | 10% or less | 3.4% | ff_hot | met |
-| model against transistors | within 0.25 dB | no model yet | | pending |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.009 dB | ss_cold | met |
 | 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | not met |
 | control bandwidth at x = 6 (stretch) | 500 kHz or more | 174 kHz | tt | not met |
 | drawn core's square law, each squarer (core configuration) | within 2% | 1.11% | ff_hot | met |
@@ -61,6 +61,7 @@ The project's own rows:
 | settled current against the held value, x = 6 | within 0.2 dB | 0.014 dB | met |
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | not met |
 | bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.82 dB, 1.83 V | met |
+| model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.54 dB at ss_hot, 3.0 V | not met |
 
 The drawn core is 717 by 968 um (0.69 mm^2 in its bounding box, 0.11 mm^2 of gate), with 50 pF of
 wiring capacitance extracted; it passes Magic's DRC and the kit's KLayout deck, and matches its
@@ -110,6 +111,9 @@ prints `signoff/pending` first.
     make transfer    # typical transfer sweep, writes doc/transfer_tt.png
     make layout      # build/layout/core.mag from layout/core.tcl
     make picture     # doc/core_layout.png from the extracted core (needs KLayout)
+    make model       # the model's parameters at eight temperatures, then doc/model.md and its plots
+    make datasheet   # the datasheet's plots from the last sign-off run in build/signoff/gainlaw
+    make cases       # tests/cases/*.raw, written by ngspice from tests/cases/rawcases.sp
 
 | configuration | kind | what it judges |
 |---|---|---|
@@ -126,6 +130,11 @@ summer, trimdac and outstage) at the five corners and writes doc/block_benches.m
 the matching decomposition over 30 samples and writes doc/matching.md. `make crossings` runs each block's
 shortest bench at the crossings and writes doc/crossings.md. These take longer than CI allows and are run
 by hand; their records are committed.
+
+The model (gainlaw/model.py) composes the law from block runs of the same corner: the scaler's copies,
+each squarer's law over its input range, the summer's gains, the trim DAC's step, the output gain, the
+leakage in power-down and .noise of the output. In `signoff run` its bench "model" compares it with a
+transfer sweep of the whole macro at each corner (row model_agreement) and prints its mirror-ratio term.
 
 Benches are plain ngspice decks under `benches/`. The transfer and mismatch benches ramp ICTL over
 40 ms instead of a DC sweep (see doc/design_notes.md). Python post scripts under `gainlaw/` read the
@@ -145,6 +154,8 @@ that mirror each other. The cells sit in two banks joined by a bus below them.
 
 ## Documents
 
+- doc/datasheet.md: the reference manual for users of the macro, with its plots.
+- doc/model.md: the model over temperature, the TGC ramp, the noise and the mismatch estimate (generated).
 - doc/design_review.rst: the review of the plan, with the bench that covers each case.
 - doc/design_notes.md: design failures met, their causes and fixes.
 - doc/matching.md: the matching decomposition and the resizing attempts (generated).

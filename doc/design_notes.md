@@ -229,3 +229,23 @@ Every device of the core has fingers of 24 um or less, set by nf in the schemati
 rows that mirror each other), nets whose spans do not overlap share a spine column, and the cells sit in
 two banks joined by a bus below them. The core of this design is 717 by 968 um for
 0.11 mm^2 of gate, and its extraction adds about 50 pF of wiring capacitance across all nets.
+
+## Model
+
+**A vector named like a node.** The model's block deck first made the vector oo, SQo's output current,
+and read SQo's node voltage as v(oo) after it; ngspice then took v(oo) to be the new vector, so the trim
+run was set to a level of microvolts. The deck now copies the voltage into voo before any current
+vector is made.
+
+**No AC value on the noise input.** .noise needs an AC magnitude on its input source, and the fixture's
+ICTL source has none, so the first noise run failed. The noise deck sets it with
+`alter @ictl_src[acmag] = 1` before the analysis, which leaves the fixture as the other benches use it.
+
+**Cost of a noise point.** Each .noise point starts from an operating point that falls back to gmin
+stepping (about 1 min 45 s under load); itl1 did not shorten it. The model bench takes one point (x = 6)
+in CI and `make model` three (x = 4.4, 6 and 9).
+
+**Mirror-ratio row.** The polynomial's coefficients as made differ from the least-squares ones by 2.9 to
+10.7% over the corners (quartic term, evaluated at x = 6.7), mostly through the squarer laws, which the
+output gain and trim partly absorb; a limit on them would have been chosen after the fact. The model's
+row is instead its mirror-ratio term against the plan's 0.10 dB budget for mirror ratios at every corner.

@@ -1,0 +1,241 @@
+# umbra-gainlaw datasheet
+
+umbra-gainlaw is a hard macro on SKY130 that sources a current exponential in its control current. It
+sets the gain of the time-gain-compensation (TGC) stage of an automotive ultrasonic park-assist
+receiver: the receiver ramps the control current after each burst, and the gain stage's bias, and so
+its gain in dB, follows the ramp linearly.
+
+    Iout = 100 uA · e^(x − 9),   x = Ictl / 10 uA
+
+The output is dB-linear over 40 dB, from 1 uA at x = 4.4 to 100 uA at x = 9, at 8.69 dB per unit of x
+(0.869 dB per uA of Ictl). The macro runs from 3.0 to 3.6 V and −40 to 125 °C, powers down to leakage
+between bursts, and carries a six-bit trim of its output squarer's offset.
+
+Every figure in this sheet names the run that made it and says whether it comes from the schematic,
+the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml` on the design
+of this commit, with the core extracted from its layout (capacitance only) and the other blocks as
+schematic. The transistor figures are from ngspice 45 with the SKY130 models under `$PDK_ROOT`.
+
+## How it works
+
+The macro builds e^(x/2) as the least-squares polynomial
+
+    f(x) = (0.348 x)^4 − (0.602 x)^2 + 2.306 x + 0.1118
+
+in current mode and squares it once more, since e^x = (e^(x/2))^2. A scaler copies Ictl three times
+(ja, j2 and j1). SQa and SQb in cascade, with a ×4 mirror between them, make the quartic term; SQ2 makes
+the quadratic; j1 is the linear term and a bias-derived current kd the constant. The summer adds them
+into jo = 2 Iu f(x) with Iu = 0.2 uA. SQo squares jo, and the output stage mirrors SQo's current into OUT
+with a gain of 8.45.
+
+Each squarer is an up-down MOS translinear loop (VGS1 + VGS3 = VGS2 + VGS4) on g5v0d10v5 devices in
+saturation, with L = 20 um in every matched device. A cell with input J and bias IB sinks J^2 / (8 IB).
+SQa, SQb and SQ2 subtract their quiescent current with copies of their own bias sources; SQo subtracts
+a replica at zero input, whose offset the trim sets.
+
+| block | function |
+|---|---|
+| bias | IREF diode, cascoded PMOS and NMOS distribution, the constant kd |
+| wake | PD decode, release sequence with hold and precharge on a MIM capacitor, loss-of-bias sense |
+| scaler | ICTL diode and ratioed cascode copies ja = 0.316 Ictl, j2 = 0.154 Ictl, j1 = 0.092 Ictl |
+| core (drawn) | SQa, SQb, SQ2, SQo with bias sources, replica and the ×4 mirror |
+| summer | ×3 mirror on SQb's output, ×2.5 mirror on SQ2's, summing node jo |
+| trimdac | 63-unit poly string with a binary tap tree, 8 nA steps into SQo's output |
+| outstage | cascoded PMOS mirror, gain 8.45, steered to VSS during the hold |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | substrate and ground |
+| IREF | input | 10 uA reference, sunk into the macro |
+| ICTL | input | control current, 0 to 90 uA, sunk into the macro |
+| OUT | output | 1 to 100 uA sourced into the receiver's NMOS diode (up to 1.5 V) |
+| PD | input | power-down, active high, 3.3 V CMOS level |
+| TRIM[5:0] | input | trim code, static; mid-code 32 is nominal and a higher code lowers Iout |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply | 3.0 to 3.6 V |
+| temperature | −40 to 125 °C |
+| IREF | 10 uA, source resistance 1 GΩ or more |
+| ICTL | 0 to 90 uA, source resistance 1 GΩ or more (10 MΩ alone moves Iout by 0.7 dB at x = 9) |
+| OUT load | NMOS diode, 0 to 1.5 V |
+
+The sign-off corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, −40 °C), ss_hot (3.0 V, 125 °C), ff_hot
+(3.6 V, 125 °C) and ff_cold (3.6 V, −40 °C), with resistance and capacitance high at the slow corners and
+low at the fast ones. The transfer and wake-up rows also run at 3.0 and 3.6 V at every corner.
+
+## Transfer law
+
+![transfer at every corner](transfer_corners.png)
+
+The error against 100 uA e^(x − 9) at tt is −0.74 to +0.50 dB over the 40 dB span with the trim at
+mid-code (sign-off run, extracted core). Its shape is the polynomial's own (−0.65 dB at x = 4.79,
++0.37 dB at x = 7.44) raised by the output gain, which centres it. The corner spread comes mostly from
+the square-law factor of the cells at 125 °C and, at ss_hot and 3.0 V, from the scaler and summer
+copies that lose saturation at x = 9.
+
+![transfer at tt](transfer_tt.png)
+
+## Trim
+
+The trim adds or removes a current of 8 nA per code at SQo's output, over −261 to +253 nA (block bench
+trimdac at tt, schematic), which moves Iout most at the low end of the span. The receiver trims once,
+at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the code until Iout is nearest 1.00 uA · 10^(−0.42/20),
+the design's own error there, and stores the code. Over 30 mismatch samples the chosen code ran from
+14 to 48 with a sigma of 8.96 codes (sign-off run, mismatch bench), so the full range 0 to 63 is
+needed in production. The largest step between neighbouring codes was 1.06 LSB.
+
+The DAC's step follows SQo's offset over temperature only in part: it is about 3% short of it at
+125 °C and 6% over at −40 °C (block bench trimdac), which the hot and cold mismatch rows include.
+
+## Power-down and wake-up
+
+PD high cuts every branch and clamps the internal gates; OUT falls to leakage. PD low releases the
+bias first, then the chain with a precharge of the interstage gates, and OUT last, after a hold timed
+by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
+hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB.
+
+![wake-up at x = 6](wakeup_corners.png)
+
+## Results
+
+Each row is the worst over the five corners, and over 3.0 and 3.6 V where the row says so, from the
+sign-off run of this commit unless it says otherwise.
+
+| row | limit | result | where | from | status |
+|---|---|---|---|---|---|
+| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.74 dB | tt | extracted core | met |
+| error at every corner and supply | within 1.5 dB | 1.70 dB | ss_hot, 3.0 V, x = 9 | extracted core | not met |
+| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.68 dB | tt | extracted core | not met |
+| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.75 dB | tt | extracted core | not met |
+| the same at −40 °C with the 27 °C code | within 1.5 dB | 2.11 dB | tt | extracted core | not met |
+| trim code range | 1 to 62 | 14 to 48 | tt, 30 samples | extracted core | met |
+| trim code sigma | 8 codes | 8.96 codes | tt, 30 samples | extracted core | not met |
+| largest step between codes | 2 LSB | 1.06 LSB | tt, 30 samples | extracted core | met |
+| wake-up to within 1 dB, x = 6 | 10 us | 10.69 us | ff_hot, 3.6 V | extracted core | not met |
+| wake-up overshoot, x = 6 | 2 dB | 1.85 dB | ff_cold, 3.0 V | extracted core | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.22 us, 1.03 dB | | extracted core | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | never settles within 20 us at tt and the cold corners | | extracted core | not met |
+| settled current after release, x = 6 | within 0.2 dB | 0.014 dB | | extracted core | met |
+| OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | ss_cold, 3.0 V | extracted core | not met |
+| bias loss: overshoot | 2 dB | 0.82 dB | | extracted core | met |
+| bias loss: ICTL pin below VDD | 0 V or more | 1.83 V | | extracted core | met |
+| power-down supply current | 1 uA | 0.030 uA | ff_hot | extracted core | met |
+| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.732 mA | tt | extracted core | met |
+| start-up after a VDD ramp | 10 us | 4.04 us | ss_cold | extracted core | met |
+| overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | MODEL_AGREE | MODEL_AGREE_WHERE | model and extracted core | met |
+| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | MODEL_RATIO | ss_hot, 3.0 V | model from the extracted core | not met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | extracted core | not met |
+| control bandwidth at x = 6 (stretch) | 500 kHz | 174 kHz | tt | extracted core | not met |
+| drawn core's square law (core configuration) | within 2% | 1.11% | ff_hot | extracted core | met |
+
+The rows not met are listed with their causes and recorded attempts in the pending list of the
+project (`signoff/pending`). The matching rows miss because the chain's residual sigma peaks at
+0.50 dB against the 0.30 to 0.34 dB that 30 samples within 1.5 dB need; four resizing attempts are
+recorded in the matching record (`make matching`, section Resizing attempts), and the rest would need about three times the chain's current. The
+corner row misses at ss_hot and 3.0 V, where the squarer input nodes near 2.43 V at x = 9 leave the
+feeding copies out of saturation.
+
+![mismatch samples after trim](mismatch_samples.png)
+
+## Matching and crossings
+
+The matching bench (`make matching`, schematic, 30 samples at tt) splits the residual error after trim
+into its sources: SQa's and SQb's offsets carry three quarters of the variance, the ja copy of Ictl
+and the ×4 mirror most of the rest. The model's translinear estimate of the loops' threshold mismatch
+accounts for 69 to 82% of what the bench measured for SQa, SQb and SQ2 (see Model).
+
+Each block's shortest bench was run once at the crossings that no sign-off corner covers: fast and
+hot at 3.0 V, slow and cold at 3.6 V, and resistors and capacitors at their high corner with fast
+devices and their low corner with slow ones (`make crossings`, schematic, the crossings record).
+
+At the six crossings every block kept its function: the squarer law within 1.64% (ss_hot_rc_low), the
+scaler's copies within 0.13% and the summer's mirrors within 0.065%, the trim DAC's step at 5.2 to
+12.4 nA with every step between 0.95 and 1.02 LSB, the hold at 4.6 to 7.2 us, and the start-up row met
+(2.96 to 4.88 us). On the slow VDD ramp of the start-up bench OUT peaks 4 to 26 dB above its final value
+while the supply is still rising, and settles before the ramp ends.
+
+## Model
+
+The model (gainlaw/model.py) composes the law from the blocks as the macro makes it:
+
+    Iout = G(x) · ( SQo(jo) + Itrim(x) + (code − 32) · step )
+    jo   = m3 · SQb(4 · SQa(ja)) − m2.5 · SQ2(j2) + j1 + kd
+    ja, j2, j1 = ratio · Ictl
+
+Each squarer is its ideal law J^2 / (8 IB) times a factor measured over its input range, and each ratio,
+the constant kd, the trim DAC's step and the output gain are measured too, all in block runs of the same
+corner with the chain opened at SQo's input (the model bench, `signoff sim signoff/gainlaw.toml model`).
+The error terms are the mirror ratios against their design values, each squarer's threshold mismatch as
+the translinear analysis predicts (Wide Range High Precision CMOS Exponential Circuit Based on Linear
+Least Squares Approach, Sec. 5), the trim's residue of half an LSB, the leakage in power-down against
+temperature, and the output noise from .noise.
+
+Against a transfer sweep of the whole macro on the extracted core at the same corner, the model agrees
+within MODEL_AGREE (row model_agreement, limit 0.25 dB):
+
+MODEL_TABLE
+
+The polynomial's coefficients as made miss the least-squares ones by 2.6 to 10.7%, most in the quartic
+term and most when hot, through the squarer laws; the output gain and the transfer rows judge their
+effect. At ss_hot and 3.0 V the ja copy of Ictl is 0.74% short at x = 9, where its feed leaves
+saturation, and the model's mirror-ratio term is 0.54 dB against the plan's 0.10 dB budget; this is the
+same loss as the corner row's.
+
+With its parameters at eight temperatures from −40 to 125 °C (tt, 3.3 V, `make model`), the model gives
+the law's error over temperature, a 5 ms TGC ramp and the leakage:
+
+| temperature | peak error, x 4.4 to 9 | VDD current in power-down |
+|---|---|---|
+| −40 °C | +0.74 dB at x = 8.00 | 1.67 nA |
+| −15 °C | +0.67 dB at x = 8.05 | 1.69 nA |
+| 0 °C | −0.63 dB at x = 4.99 | 1.71 nA |
+| 27 °C | −0.74 dB at x = 5.02 | 1.78 nA |
+| 55 °C | −0.87 dB at x = 5.07 | 2.04 nA |
+| 85 °C | −1.03 dB at x = 5.15 | 3.32 nA |
+| 105 °C | −1.11 dB at x = 5.28 | 7.00 nA |
+| 125 °C | −1.14 dB at x = 5.50 | 20.48 nA |
+
+![model over temperature](model_temperature.png)
+
+Along a 5 ms ramp of Ictl from 44 to 90 uA at 27 °C the output follows the exponential within −0.74 to
++0.50 dB, at a slope of 7.80 to 9.31 dB per unit of x against 8.69 (model, quasi-static; the 174 kHz
+control bandwidth adds 0.007 dB of lag on this ramp).
+
+![TGC ramp](model_tgc_ramp.png)
+
+From the loop areas and the kit's 8.2 mV·um, the model puts the squarer loops' share of the mismatch at
+69 to 82% of what the matching bench measured for SQa, SQb and SQ2; the rest comes from each cell's IB
+sources and output copies, which it leaves out. Its residual sigma after the trim, 0.294 dB at x = 6, is
+below the bench's 0.501 dB for that reason. The trim's half-LSB residue alone is 0.18 dB per sigma at
+x = 4.4, since one code moves Iout by about 0.6 dB there. The figures are in the model record, section
+Mismatch.
+
+## Noise
+
+Output current noise from .noise of the whole macro at tt, 27 °C, with the core extracted (model bench,
+`make model`). The g5v0d10v5 models carry no flicker noise, so every figure here is thermal only.
+
+| x | Iout | noise, 30 to 80 kHz | signal to noise |
+|---|---|---|---|
+| 4.4 | 0.95 uA | 7.7 nA rms | 41.8 dB |
+| 6 | 4.77 uA | 9.1 nA rms | 54.4 dB |
+| 9 | 103.9 uA | 51.4 nA rms | 66.1 dB |
+
+![noise density](model_noise.png)
+
+## Area and layout
+
+The drawn core is 717 by 968 um (0.69 mm² in its bounding box, 0.11 mm² of gate), with 50 pF of wiring
+capacitance extracted. It passes Magic's DRC and matches its schematic in netgen (core configuration,
+`signoff run signoff/core.toml`). Each squarer's loop devices, main and replica together, form one
+common-centroid array with dummies at the row ends; the matched PMOS sources and mirrors form another.
+The other blocks are schematic and not yet drawn.
+
+![drawn core](core_layout.png)
