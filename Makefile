@@ -25,8 +25,12 @@ test: $(VENV)/test.stamp $(VENV)/plot.stamp tools layout
 # the drawn core, from its script and the schematic it follows
 layout: build/layout/core.mag
 
+# Magic echoes every box it sets, so its output goes to a log and only the script's summary is shown
 build/layout/core.mag: layout/core.tcl spice/core.sp spice/squarer.sp
-	$(MAGIC) layout/core.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1 || { tail -n 20 build/layout/core.log; exit 1; }
+	grep -v 'Root cell box\|width x height\|microns:\|UNNAMED' build/layout/core.log | tail -n 2
+	test -f $@
 
 # picture of the extracted core for the datasheet
 picture: layout

@@ -184,25 +184,28 @@ def agreement_db(x, model_current, transistor_current, span=SPAN):
     return float(np.max(np.abs(20 * np.log10(model_current / transistor_current))))
 
 
-def with_design_ratios(p):
-    """The same corner's laws with the scaler copies, summing mirrors and output gain at their design values."""
+def with_design_ratios(p, scaler=True):
+    """The same corner's laws with the summing mirrors, the output gain and (unless scaler is False) the
+    scaler's copies of Ictl at their design values."""
     flat = lambda value: Law([0.0, 100.0], [value, value])
     laws = dict(p.laws)
-    for cell in ("a", "2", "1"):
-        laws["ratio_" + cell] = flat(SCALER_RATIO[cell])
+    if scaler:
+        for cell in ("a", "2", "1"):
+            laws["ratio_" + cell] = flat(SCALER_RATIO[cell])
     laws["gain"] = flat(OUTPUT_GAIN)
     constants = dict(p.constants, summer_b=SUMMER_GAIN["b"], summer_2=SUMMER_GAIN["2"])
     return Parameters(laws, constants, p.noise, p.label + " with design ratios")
 
 
-def ratio_error_db(p, span=SPAN):
+def ratio_error_db(p, span=SPAN, scaler=True):
     """Mirror-ratio error: how far the measured ratios move Iout from the same chain with design ratios.
 
     The worst dB over x from 4.4 to 9. The squarer laws, the constant and the trim stay as measured,
-    so this is the ratio term alone, against the plan's budget for mirror ratios.
+    so this is the ratio term alone, against the plan's budget for mirror ratios. With scaler False
+    the scaler's copies stay as measured, and the term is that of the summing and output mirrors.
     """
     x = np.linspace(span[0], span[1], 93)
-    return float(np.max(np.abs(20 * np.log10(output(x, p) / output(x, with_design_ratios(p))))))
+    return float(np.max(np.abs(20 * np.log10(output(x, p) / output(x, with_design_ratios(p, scaler))))))
 
 
 # mismatch, from the translinear loop
@@ -378,6 +381,7 @@ def bench(noise_points):
     figures = {
         "agree_db": agree,
         "ratio_db": ratio_error_db(p),
+        "mirror_db": ratio_error_db(p, scaler=False),
         "coef_err_pct": coefficient_error_pct(made),
         "coef_x4": quartic,
         "coef_x2": quadratic,

@@ -196,3 +196,9 @@ def test_ratio_term_is_zero_at_design_ratios_and_catches_a_unit_mirror():
     assert model.ratio_error_db(design_parameters(summer_b=1.0)) > 3.0
     # a 0.5 % short ja copy moves the fourth power by about 2 %
     assert 0.1 < model.ratio_error_db(design_parameters(ratio_a=0.995 * model.SCALER_RATIO["a"])) < 0.4
+
+
+def test_mirror_term_leaves_the_scaler_copies_out():
+    short_copy = design_parameters(ratio_a=0.995 * model.SCALER_RATIO["a"])
+    assert model.ratio_error_db(short_copy, scaler=False) == pytest.approx(0.0, abs=1e-9)
+    assert model.ratio_error_db(design_parameters(summer_b=1.0), scaler=False) > 3.0

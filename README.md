@@ -62,6 +62,7 @@ The project's own rows:
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | not met |
 | bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.82 dB, 1.83 V | met |
 | model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.54 dB at ss_hot, 3.0 V | not met |
+| model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.011 dB at ss_hot | met |
 
 The drawn core is 717 by 968 um (0.69 mm^2 in its bounding box, 0.11 mm^2 of gate), with 50 pF of
 wiring capacitance extracted; it passes Magic's DRC and the kit's KLayout deck, and matches its
@@ -122,8 +123,13 @@ prints `signoff/pending` first.
 | benches/schematic.toml | models | design benches on the schematic, for the make targets below; no row is judged |
 | benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
 
-A whole `.ci/run` took 45 minutes on 8 cores for the design of this commit, most of it the 30 mismatch samples and the
-wake-up runs, against the 30 minutes aimed at.
+A whole `.ci/run` took CI_MINUTES minutes on 8 cores for the design of this commit, most of it the 30 mismatch samples
+and the wake-up runs, against the 30 minutes aimed at.
+
+signoff's tables say "on the schematic" for every row of signoff/gainlaw.toml and write "schematic" in the
+netlist column of values.csv, since the configuration is of kind models. The core in those runs is the
+extracted one: the run's note lists bias, wake, scaler, summer, trimdac and outstage as simulated from
+SPICE, and build/signoff/gainlaw/netlists/core.spice is Magic's extraction with its 2026 capacitors.
 
 `make blocks` runs the block benches (squarer law, step and loop release, headroom, bias, wake, scaler,
 summer, trimdac and outstage) at the five corners and writes doc/block_benches.md. `make matching` runs

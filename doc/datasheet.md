@@ -131,6 +131,7 @@ sign-off run of this commit unless it says otherwise.
 | overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
 | model against transistors, x 4.4 to 9 | within 0.25 dB | MODEL_AGREE | MODEL_AGREE_WHERE | model and extracted core | met |
 | model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | MODEL_RATIO | ss_hot, 3.0 V | model from the extracted core | not met |
+| model's term for the summing and output mirrors | within 0.10 dB | MODEL_MIRROR | MODEL_MIRROR_WHERE | model from the extracted core | met |
 | 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | extracted core | not met |
 | control bandwidth at x = 6 (stretch) | 500 kHz | 174 kHz | tt | extracted core | not met |
 | drawn core's square law (core configuration) | within 2% | 1.11% | ff_hot | extracted core | met |

@@ -249,3 +249,10 @@ in CI and `make model` three (x = 4.4, 6 and 9).
 10.7% over the corners (quartic term, evaluated at x = 6.7), mostly through the squarer laws, which the
 output gain and trim partly absorb; a limit on them would have been chosen after the fact. The model's
 row is instead its mirror-ratio term against the plan's 0.10 dB budget for mirror ratios at every corner.
+
+**A fault aimed at a row that already fails.** The summer fault was first aimed at model_ratios, which
+fails without it at ss_hot and 3.0 V (0.54 dB, the ja copy of Ictl out of saturation), and the fault
+check refused it: a row that fails on the clean design can catch nothing. The model now also prints the
+term of the summing mirrors and the output gain alone, with the scaler's copies as measured (0.004 to
+0.011 dB over the corners), under the row model_mirrors, and the fault is aimed there. model_ratios
+stays, and stays open at ss_hot.
