@@ -123,8 +123,11 @@ prints `signoff/pending` first.
 | benches/schematic.toml | models | design benches on the schematic, for the make targets below; no row is judged |
 | benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
 
-A whole `.ci/run` took CI_MINUTES minutes on 8 cores for the design of this commit, most of it the 30 mismatch samples
-and the wake-up runs, against the 30 minutes aimed at.
+A whole `.ci/run` on a clean clone with an empty HOME took 40 minutes on 8 cores for the design of this
+commit (2379 s: the sign-off rows 1938 s, most of it the 30 mismatch samples and the wake-up runs, the
+two circuit faults 299 s, the core configuration about 1 min), against the 30 minutes aimed at. It ends
+SIGNOFF OPEN for gainlaw, every failure on the pending list and both circuit faults caught, and
+SIGNOFF PASS for the core, with its layout fault caught.
 
 signoff's tables say "on the schematic" for every row of signoff/gainlaw.toml and write "schematic" in the
 netlist column of values.csv, since the configuration is of kind models. The core in those runs is the

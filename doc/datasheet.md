@@ -13,8 +13,11 @@ between bursts, and carries a six-bit trim of its output squarer's offset.
 
 Every figure in this sheet names the run that made it and says whether it comes from the schematic,
 the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml` on the design
-of this commit, with the core extracted from its layout (capacitance only) and the other blocks as
-schematic. The transistor figures are from ngspice 45 with the SKY130 models under `$PDK_ROOT`.
+as committed, run by `.ci/run` on a clean clone, with the core extracted from its layout (capacitance
+only) and the other blocks as schematic. The transistor figures are from ngspice 45 with the SKY130
+models under `$PDK_ROOT`. The two clean-clone runs of the last two design commits (the second adds the
+model's mirror row) gave the same figures row for row; `make datasheet` drew the transfer, mismatch and
+wake-up plots from the first.
 
 ## How it works
 
@@ -122,16 +125,18 @@ sign-off run of this commit unless it says otherwise.
 | wake-up at x = 9 | 10 us, 2 dB | 9.22 us, 1.03 dB | | extracted core | met |
 | wake-up at x = 4.4 | 10 us, 2 dB | never settles within 20 us at tt and the cold corners | | extracted core | not met |
 | settled current after release, x = 6 | within 0.2 dB | 0.014 dB | | extracted core | met |
+| settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.69 to 0.77 of the held value at x = 4.4 at the hot corners; no figure where x = 4.4 never settles | | extracted core | not met |
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | ss_cold, 3.0 V | extracted core | not met |
+| the same at x = 4.4 and 9 | 1.0 | 1.06 to 1.08 at x = 4.4 at the hot corners; no figure where x = 4.4 never settles | | extracted core | not met |
 | bias loss: overshoot | 2 dB | 0.82 dB | | extracted core | met |
 | bias loss: ICTL pin below VDD | 0 V or more | 1.83 V | | extracted core | met |
 | power-down supply current | 1 uA | 0.030 uA | ff_hot | extracted core | met |
 | supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.732 mA | tt | extracted core | met |
 | start-up after a VDD ramp | 10 us | 4.04 us | ss_cold | extracted core | met |
 | overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | MODEL_AGREE | MODEL_AGREE_WHERE | model and extracted core | met |
-| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | MODEL_RATIO | ss_hot, 3.0 V | model from the extracted core | not met |
-| model's term for the summing and output mirrors | within 0.10 dB | MODEL_MIRROR | MODEL_MIRROR_WHERE | model from the extracted core | met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.009 dB | ss_cold | model and extracted core | met |
+| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.54 dB | ss_hot, 3.0 V | model from the extracted core | not met |
+| model's term for the summing and output mirrors | within 0.10 dB | 0.011 dB | ss_hot | model from the extracted core | met |
 | 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | extracted core | not met |
 | control bandwidth at x = 6 (stretch) | 500 kHz | 174 kHz | tt | extracted core | not met |
 | drawn core's square law (core configuration) | within 2% | 1.11% | ff_hot | extracted core | met |
@@ -139,8 +144,8 @@ sign-off run of this commit unless it says otherwise.
 The rows not met are listed with their causes and recorded attempts in the pending list of the
 project (`signoff/pending`). The matching rows miss because the chain's residual sigma peaks at
 0.50 dB against the 0.30 to 0.34 dB that 30 samples within 1.5 dB need; four resizing attempts are
-recorded in the matching record (`make matching`, section Resizing attempts), and the rest would need about three times the chain's current. The
-corner row misses at ss_hot and 3.0 V, where the squarer input nodes near 2.43 V at x = 9 leave the
+recorded in the matching record (`make matching`, section Resizing attempts), and the rest would
+need about three times the chain's current. The corner row misses at ss_hot and 3.0 V, where the squarer input nodes near 2.43 V at x = 9 leave the
 feeding copies out of saturation.
 
 ![mismatch samples after trim](mismatch_samples.png)
@@ -179,12 +184,21 @@ Least Squares Approach, Sec. 5), the trim's residue of half an LSB, the leakage 
 temperature, and the output noise from .noise.
 
 Against a transfer sweep of the whole macro on the extracted core at the same corner, the model agrees
-within MODEL_AGREE (row model_agreement, limit 0.25 dB):
+within 0.009 dB (row model_agreement, limit 0.25 dB):
 
-MODEL_TABLE
+| corner | model against transistors | mirror-ratio term | summing and output mirrors | ×3 and ×2.5 gains | trim step | quartic coefficient | VDD current in power-down | noise at x = 6, 30 to 80 kHz |
+|---|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 0.0046 dB | 0.006 dB | 0.007 dB | 2.9990, 2.4992 | 8.20 nA | 0.01410 (-3.8%) | 1.8 nA | 9.05 nA rms |
+| ss_cold, 3.0 V, −40 °C | 0.0089 dB | 0.012 dB | 0.010 dB | 2.9979, 2.4976 | 10.67 nA | 0.01419 (-3.3%) | 1.5 nA | 8.86 nA rms |
+| ss_hot, 3.0 V, 125 °C | 0.0086 dB | 0.535 dB | 0.011 dB | 2.9970, 2.4967 | 6.87 nA | 0.01309 (-10.7%) | 15.7 nA | 9.05 nA rms |
+| ff_hot, 3.6 V, 125 °C | 0.0008 dB | 0.014 dB | 0.004 dB | 2.9997, 2.5001 | 6.07 nA | 0.01380 (-5.9%) | 30.2 nA | 9.12 nA rms |
+| ff_cold, 3.6 V, −40 °C | 0.0017 dB | 0.031 dB | 0.009 dB | 3.0006, 2.5011 | 9.49 nA | 0.01455 (-0.8%) | 1.9 nA | 8.96 nA rms |
 
-The polynomial's coefficients as made miss the least-squares ones by 2.6 to 10.7%, most in the quartic
-term and most when hot, through the squarer laws; the output gain and the transfer rows judge their
+The agreement and the two ratio terms are from the sign-off run; the other columns are the same model
+bench's printed figures from `signoff sim signoff/gainlaw.toml model --corner C` on the same design.
+
+The polynomial's coefficients as made, evaluated at x = 6.7, miss the least-squares ones by 2.9 to 10.7%
+over the corners, the most in the quartic term at ss_hot, through the squarer laws; the output gain and the transfer rows judge their
 effect. At ss_hot and 3.0 V the ja copy of Ictl is 0.74% short at x = 9, where its feed leaves
 saturation, and the model's mirror-ratio term is 0.54 dB against the plan's 0.10 dB budget; this is the
 same loss as the corner row's.

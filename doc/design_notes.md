@@ -156,6 +156,20 @@ and let the entry ratio grow to 1.0025 at ss_cold. With the core extracted (abou
 capacitance) the release still takes 10.3 to 10.7 us at ff_hot and ff_cold, 3.6 V, so the slower
 interstage nodes and not the dump set it there, and wakeup_time is not met.
 
+**ob slewing after the hold.** With the core extracted the x = 6 release at ff_hot and 3.6 V took 10.69 us.
+A diagnostic run of that case to 16 us with the internal nodes saved (scratch, from the sign-off run's own
+deck) showed the hold ending 7.3 us after the pin, and OUT then rising for another 3 us at a nearly
+constant slope while ob, the gate of the t4 mirror (about 13,000 um^2 of PMOS gate), was still coming down
+from its power-down clamp at VDD on SQb's own current: 3.19 V at the end of the precharge, 2.78 V when the
+hold ended, 2.65 V settled. A switched sink on ob while pre is high was tried at 1, 1.5, 2, 2.5 and 3 units
+(2.55 uA each) on the same decks, each to 22 us: at ff_hot, 3.6 V, x = 6 the release moved from 11.05 to
+9.42 us (2 units, by the diagnostic's own measure); at tt, 3.6 V, x = 4.4 from 20.6 us to 16.9 (1.5 units),
+12.95 (2), 8.56 (2.5) and 8.61 us (3), but 2.5 and 3 units overshot by 2.85 and 2.97 dB, because the t4
+copies overcharge jo while pre lasts; at ss_hot, 3.6 V, x = 9 the release was 10.25 us without the sink and
+10.29 us with 2 units. Two units are kept. The wakeup bench then gave 8.62 us at ff_hot, 3.6 V and 8.13 us
+at tt (schematic blocks, core extracted, `signoff sim ... wakeup`); x = 4.4 settles now at both corners
+but overshoots 10.9 dB at tt, 3.0 V and 3.4 dB at ff_hot, 3.0 V, so its rows stay open.
+
 **OUT still rising when PD comes.** The trim string settles with a tail of about 0.7 mV over more than
 10 us after a release, so OUT creeps up by a few parts in 1e4 until the next power-down. The entry row
 compares the 1 us after PD rises with the 1 us before, and the creep alone reads 1.0001 to 1.0016. It is
