@@ -1,5 +1,5 @@
 * summing mirrors for the polynomial
-.subckt summer vdd vss ob o2 jo pd pdb pre pb pc nb nc
+.subckt summer vdd vss ob o2 jo pd pdb pb pc nb nc
 
 * pmos cascode gate from a w=5 l=8 diode on a unit sink. it tracks the pmos threshold, so the
 * diode cascodes stay saturated at 0.3 ua and the mains at the top current.
@@ -52,13 +52,6 @@ xko2 o2 pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xkpcas pcas pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xknd nd pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkncas ncas pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ob pulled down by two units while pre is high after a release. SQb's own current, 0.7 uA at x = 4.4,
-* slewed the t4 gates (about 13,000 um^2) from their clamp at vdd for 10 us and more, and OUT rose slowly
-* after the hold. two units: three gave 2.9 dB of overshoot at tt, x = 4.4, since the t4 copies then
-* overcharge jo while pre lasts.
-xpob ob pre pob vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpobs pob nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads, local nets
 cw_pcas pcas vss 20f

@@ -156,7 +156,7 @@ and let the entry ratio grow to 1.0025 at ss_cold. With the core extracted (abou
 capacitance) the release still takes 10.3 to 10.7 us at ff_hot and ff_cold, 3.6 V, so the slower
 interstage nodes and not the dump set it there, and wakeup_time is not met.
 
-**ob slewing after the hold.** With the core extracted the x = 6 release at ff_hot and 3.6 V took 10.69 us.
+**ob slewing after the hold (not kept).** With the core extracted the x = 6 release at ff_hot and 3.6 V took 10.69 us.
 A diagnostic run of that case to 16 us with the internal nodes saved (scratch, from the sign-off run's own
 deck) showed the hold ending 7.3 us after the pin, and OUT then rising for another 3 us at a nearly
 constant slope while ob, the gate of the t4 mirror (about 13,000 um^2 of PMOS gate), was still coming down
@@ -166,9 +166,15 @@ hold ended, 2.65 V settled. A switched sink on ob while pre is high was tried at
 9.42 us (2 units, by the diagnostic's own measure); at tt, 3.6 V, x = 4.4 from 20.6 us to 16.9 (1.5 units),
 12.95 (2), 8.56 (2.5) and 8.61 us (3), but 2.5 and 3 units overshot by 2.85 and 2.97 dB, because the t4
 copies overcharge jo while pre lasts; at ss_hot, 3.6 V, x = 9 the release was 10.25 us without the sink and
-10.29 us with 2 units. Two units are kept. The wakeup bench then gave 8.62 us at ff_hot, 3.6 V and 8.13 us
-at tt (schematic blocks, core extracted, `signoff sim ... wakeup`); x = 4.4 settles now at both corners
-but overshoots 10.9 dB at tt, 3.0 V and 3.4 dB at ff_hot, 3.0 V, so its rows stay open.
+10.29 us with 2 units. With two units the wakeup bench gave 8.62 us at ff_hot, 3.6 V and 8.13 us at tt
+(schematic blocks, core extracted, `signoff sim ... wakeup`), and x = 4.4 settled at both corners but
+overshot 10.9 dB at tt, 3.0 V and 3.4 dB at ff_hot, 3.0 V. The whole sign-off run on a clean clone then
+met wakeup_time at every corner and supply (worst 9.76 us, ss_hot, 3.6 V), but wakeup_overshoot rose
+from 1.85 to 2.07 dB at ff_cold, 3.0 V, on the release after the 1 us pulse, a row that was met before,
+and x = 4.4 still missed its rows (15.6 us at ff_cold, 3.6 V; 12.1 dB of overshoot at ss_cold, 3.0 V).
+The sink is not kept, so the design stands as before it, with wakeup_time open. Fewer units trade the
+overshoot against ss_hot's 0.24 us of margin; a sink that stops at the diode's level, or one timed
+apart from pre, is the next thing to try.
 
 **OUT still rising when PD comes.** The trim string settles with a tail of about 0.7 mV over more than
 10 us after a release, so OUT creeps up by a few parts in 1e4 until the next power-down. The entry row
