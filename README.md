@@ -129,6 +129,15 @@ two circuit faults 299 s, the core configuration about 1 min), against the 30 mi
 SIGNOFF OPEN for gainlaw, every failure on the pending list and both circuit faults caught, and
 SIGNOFF PASS for the core, with its layout fault caught.
 
+`signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of this commit
+(the same circuits, benches and configuration): SIGNOFF FAIL. Under --release an open row fails, and the
+twelve rows of `signoff/pending` stand open: error_corners, error_mismatch, error_mismatch_hot,
+error_mismatch_cold, trim_sigma, wakeup_time, the x = 4.4 wake-up rows (wakeup_time_x44,
+wakeup_overshoot_x44, wakeup_settled_ends), pd_entry, pd_entry_ends and model_ratios, each with its
+figure and cause in that list. Its lock, faults (both circuit faults caught) and every other check passed.
+None of these rows has out_of_reach in the lock, which only the lock's owner sets, so no release can be
+cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
+
 signoff's tables say "on the schematic" for every row of signoff/gainlaw.toml and write "schematic" in the
 netlist column of values.csv, since the configuration is of kind models. The core in those runs is the
 extracted one: the run's note lists bias, wake, scaler, summer, trimdac and outstage as simulated from

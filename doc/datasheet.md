@@ -103,6 +103,13 @@ bias first, then the chain with a precharge of the interstage gates, and OUT las
 by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
 hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB.
 
+At x = 6 OUT is within 1 dB of its final value 7.5 to 10.7 us after PD falls (sign-off run, extracted
+core); it misses the 10 us limit at ff_hot and ff_cold, 3.6 V, and ff_hot, 3.0 V, because the gate of the
+×3 summing mirror is still slewing from its power-down clamp on SQb's own current when the hold ends. At
+x = 4.4 the same slew is slower still, and OUT does not settle within the bench's 20 us record at tt,
+ss_cold and ff_cold. A receiver that needs the full gain law sooner should release PD earlier in its
+burst cycle by that margin.
+
 ![wake-up at x = 6](wakeup_corners.png)
 
 ## Results
