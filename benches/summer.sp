@@ -26,7 +26,7 @@ vmo2 o2 no2 0
 io2 no2 0 dc 0
 vjo jo 0 dc 2.1
 
-xdut vdd 0 ob o2 jo pd pdb pb pc nb nc summer
+xdut vdd 0 ob o2 jo pd pdb 0 pb pc nb nc summer
 
 .control
 set num_threads=1

@@ -125,7 +125,7 @@ the revised plan, and 26 and 27 from slips planted in copies of the schematic.
    * - 14
      - Release after a short power-down overshoots 2.0 to 2.6 dB, and 11 dB at x = 4.4.
      - serious
-     - The release is the same for any PD history: the chain is clamped and the hold restarts on every power-down, and a precharge phase pulls the interstage gates down during the hold.
+     - The release is the same for any PD history: the chain is clamped and the hold restarts on every power-down, and a precharge phase pulls the interstage gates down during the hold; the gates of the two summing mirrors are pulled down until a replica of each mirror's unit stops the sink above its x = 4.4 level.
      - wakeup_time and wakeup_overshoot; wakeup_time_x44, wakeup_overshoot_x44, wakeup_time_x9, wakeup_overshoot_x9
    * - 15
      - Entering power-down kicks OUT to 45 to 49 uA for about 5 ns at x = 6.

@@ -1,5 +1,5 @@
 * summing mirrors for the polynomial
-.subckt summer vdd vss ob o2 jo pd pdb pb pc nb nc
+.subckt summer vdd vss ob o2 jo pd pdb hold pb pc nb nc
 
 * pmos cascode gate from a w=5 l=8 diode on a unit sink. it tracks the pmos threshold, so the
 * diode cascodes stay saturated at 0.3 ua and the mains at the top current.
@@ -53,8 +53,44 @@ xkpcas pcas pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=
 xknd nd pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkncas ncas pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* precharge of ob and o2 after a release, while hold is high. each mirror gate comes down from its
+* power-down clamp on its own squarer's output (0.7 uA on ob at x = 4.4, about 13,000 um^2 of gate),
+* which outlasted the hold by 3 us at ff. a sink pulls the gate down until a replica of the mirror's
+* unit, its gate on the same node, draws more than a small reference, so it stops above the x = 4.4
+* level at every corner and leaves the rest to the squarer. a sink that ran to a fixed time overshot
+* that level, and the t4 copies overcharged jo (design notes, precharge of ob and o2 with a stop).
+* ob: replica w=16 l=4, the t4 unit's w/l at a 25th of its gate, against a w=0.42 l=20 unit of 80 to
+* 120 nA; the stop lies 65 to 103 mV above the x = 4.4 level (block bench precharge_stop). a w=80 l=20
+* replica tracked as well, but its gate coupled ob's fall into q and the sink ran past the level.
+xrob qob ob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xiob qob hold iob vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisob iob nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkqob qob pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter with l=2 so its crowbar stays small while q crosses
+xvnob qbob qob vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvpob qbob qob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink of about two units, which brings ob to its level within the hold at ff; l=2 keeps its gate off nb,
+* where w=8 l=8 slowed nb's fall on a bias drop enough to delay the loss sense at ss_hot. the switches
+* are l=2: at l=0.5 their leakage at ff_hot moved the x3 ratio at 0.3 uA from 0.05 to 0.19%
+xs1ob ob hold s1ob vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2ob s1ob qbob s2ob vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3ob s2ob nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* o2: replica w=8 l=4, the t2 unit's w/l, against a w=1 l=20 unit of about 210 nA, a stop 68 to 89 mV
+* above the x = 4.4 level; a one-unit sink, since o2 carries about 5,600 um^2 of gate
+xro2 qo2 o2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xio2 qo2 hold io2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiso2 io2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkqo2 qo2 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvno2 qbo2 qo2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvpo2 qbo2 qo2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1o2 o2 hold s1o2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2o2 s1o2 qbo2 s2o2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3o2 s2o2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads, local nets
 cw_pcas pcas vss 20f
 cw_ncas ncas vss 10f
 cw_nd nd vss 10f
+cw_qob qob vss 5f
+cw_qo2 qo2 vss 5f
 .ends

@@ -68,7 +68,10 @@ xmcl ictl lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd
 * precharge phase, high from the release until the ramp passes about a threshold, some us before
 * the hold ends. the interstage gates are pulled down meanwhile, because the chain's own small currents
 * slewed them from their power-down clamps past the hold. the weak pmos limits the crowbar current.
-xmp1n prx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w=14 ends pre a little earlier than w=8 did: with ob brought to its level, ua's pull-down running
+* on took u and SQb past their level and OUT overshot 2.1 dB at ff_cold, 3.0 v; w=40 cut the ua
+* precharge short at ss_hot, 3.6 v, and the release took 10.1 us.
+xmp1n prx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmp1p prx ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2n prb prx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2p prb prx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

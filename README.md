@@ -38,8 +38,8 @@ schematic. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0
 | error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.74 dB | tt | met |
 | error at every corner and supply, typical code | within 1.5 dB | 1.70 dB | ss_hot, 3.0 V | not met |
 | error after one-point trim, 30 mismatch samples | within 1.5 dB | 1.68 dB | tt, sample 26 | not met |
-| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 10.69 us | ff_hot, 3.6 V | not met |
-| wake-up overshoot, x = 6 | under 2 dB | 1.85 dB | ff_cold, 3.0 V | met |
+| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.83 us | ss_hot, 3.6 V | met |
+| wake-up overshoot, x = 6 | under 2 dB | 1.84 dB | ff_cold, 3.0 V | met |
 | power-down supply current | 1 uA or less | 0.030 uA | ff_hot | met |
 | supply current at x = 9 | 0.8 mA or less | 0.732 mA | tt | met |
 | start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 4.04 us | ss_cold | met |
@@ -56,10 +56,10 @@ The project's own rows:
 | mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.75 and 2.11 dB | not met |
 | trim code range and spread | 1 to 62, sigma 8 codes | 14 to 48, sigma 8.96 | range met, spread not met |
 | largest step between neighbouring codes | 2 LSB | 1.06 LSB | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.22 us, 1.03 dB | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | never settles in 20 us at tt and the cold corners | not met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.28 us, 0.86 dB | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 12.41 us at ss_hot, 3.6 V; 3.32 dB at ff_cold, 3.0 V | not met |
 | settled current against the held value, x = 6 | within 0.2 dB | 0.014 dB | met |
-| OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | not met |
+| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | not met |
 | bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.82 dB, 1.83 V | met |
 | model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.54 dB at ss_hot, 3.0 V | not met |
 | model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.011 dB at ss_hot | met |
@@ -129,14 +129,15 @@ two circuit faults 299 s, the core configuration about 1 min), against the 30 mi
 SIGNOFF OPEN for gainlaw, every failure on the pending list and both circuit faults caught, and
 SIGNOFF PASS for the core, with its layout fault caught.
 
-`signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of this commit
-(the same circuits, benches and configuration): SIGNOFF FAIL. Under --release an open row fails, and the
-twelve rows of `signoff/pending` stand open: error_corners, error_mismatch, error_mismatch_hot,
-error_mismatch_cold, trim_sigma, wakeup_time, the x = 4.4 wake-up rows (wakeup_time_x44,
-wakeup_overshoot_x44, wakeup_settled_ends), pd_entry, pd_entry_ends and model_ratios, each with its
-figure and cause in that list. Its lock, faults (both circuit faults caught) and every other check passed.
-None of these rows has out_of_reach in the lock, which only the lock's owner sets, so no release can be
-cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
+`signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of commit
+d50e32e, before the precharge stops on the summing mirrors: SIGNOFF FAIL. Under --release an open row
+fails, and the twelve rows then in `signoff/pending` stood open: error_corners, error_mismatch,
+error_mismatch_hot, error_mismatch_cold, trim_sigma, wakeup_time, the x = 4.4 wake-up rows
+(wakeup_time_x44, wakeup_overshoot_x44, wakeup_settled_ends), pd_entry, pd_entry_ends and model_ratios.
+Its lock, faults (both circuit faults caught) and every other check passed. Since then wakeup_time and
+wakeup_settled_ends are met; it was not run again, and the rows that stand open are those of
+`signoff/pending`, each with its figure and cause. None of them has out_of_reach in the lock, which only
+the lock's owner sets, so no release can be cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
 
 signoff's tables say "on the schematic" for every row of signoff/gainlaw.toml and write "schematic" in the
 netlist column of values.csv, since the configuration is of kind models. The core in those runs is the
@@ -144,10 +145,12 @@ extracted one: the run's note lists bias, wake, scaler, summer, trimdac and outs
 SPICE, and build/signoff/gainlaw/netlists/core.spice is Magic's extraction with its 2026 capacitors.
 
 `make blocks` runs the block benches (squarer law, step and loop release, headroom, bias, wake, scaler,
-summer, trimdac and outstage) at the five corners and writes doc/block_benches.md. `make matching` runs
-the matching decomposition over 30 samples and writes doc/matching.md. `make crossings` runs each block's
-shortest bench at the crossings and writes doc/crossings.md. These take longer than CI allows and are run
-by hand; their records are committed.
+summer, the summer's precharge stops, trimdac and outstage) at the five corners and writes
+doc/block_benches.md. `make matching` runs the matching decomposition over 30 samples and writes
+doc/matching.md. `make crossings` runs each block's shortest bench at the crossings and writes
+doc/crossings.md. These take longer than CI allows and are run by hand; their records are committed. The
+crossings record was run before the precharge stops on the summing mirrors and the wider precharge-phase
+threshold, and has not been run again.
 
 The model (gainlaw/model.py) composes the law from block runs of the same corner: the scaler's copies,
 each squarer's law over its input range, the summer's gains, the trim DAC's step, the output gain, the

@@ -37,30 +37,30 @@ loopstep ff_cold: final=2.5461e-06..7.6379e-06, peak=4.1557e-06..4.7478e-05, hig
 
 ```
 headroom tt: loop_mv=199.8, xp4c_mv=362.02, xk1_mv=114.97, subtraction_mv=260.66, copy_mv=123.92, sinks_mv=200.83, ja_feed_mv=187.3, j2_feed_mv=218.71, jo_feed_mv=63.327, t2_mv=144.43, outstage_mv=58.495, headroom_mv=58.495
-headroom ss_cold: loop_mv=-54.795, xp4c_mv=327.99, xk1_mv=-137.95, subtraction_mv=238.44, copy_mv=118.65, sinks_mv=190.87, ja_feed_mv=174.31, j2_feed_mv=201.9, jo_feed_mv=49.623, t2_mv=120.02, outstage_mv=47.535, headroom_mv=-137.95
+headroom ss_cold: loop_mv=-54.795, xp4c_mv=327.99, xk1_mv=-137.95, subtraction_mv=238.44, copy_mv=118.65, sinks_mv=190.87, ja_feed_mv=174.31, j2_feed_mv=201.9, jo_feed_mv=49.623, t2_mv=120.01, outstage_mv=47.535, headroom_mv=-137.95
 headroom ss_hot: loop_mv=-57.96, xp4c_mv=-318.58, xk1_mv=-214.46, subtraction_mv=297.01, copy_mv=-268.04, sinks_mv=257.26, ja_feed_mv=-323.84, j2_feed_mv=-307.86, jo_feed_mv=-265.08, t2_mv=180.43, outstage_mv=111.05, headroom_mv=-323.84
-headroom ff_hot: loop_mv=33.376, xp4c_mv=300.52, xk1_mv=412.66, subtraction_mv=265.58, copy_mv=127.96, sinks_mv=218.49, ja_feed_mv=199.75, j2_feed_mv=235.96, jo_feed_mv=81.32, t2_mv=177.29, outstage_mv=74.49, headroom_mv=33.376
+headroom ff_hot: loop_mv=33.376, xp4c_mv=300.52, xk1_mv=412.66, subtraction_mv=265.58, copy_mv=127.96, sinks_mv=218.49, ja_feed_mv=199.75, j2_feed_mv=235.96, jo_feed_mv=81.317, t2_mv=177.29, outstage_mv=74.489, headroom_mv=33.376
 headroom ff_cold: loop_mv=184.94, xp4c_mv=970.36, xk1_mv=532.08, subtraction_mv=228.62, copy_mv=110.26, sinks_mv=163.5, ja_feed_mv=165.9, j2_feed_mv=192.42, jo_feed_mv=52.581, t2_mv=121.2, outstage_mv=46.332, headroom_mv=46.332
 ```
 
 ## bias
 
 ```
-bias tt: unit_p_ua=2.5498, unit_p_hi_ua=2.5495, unit_n_ua=2.5495, unit_n_lo_ua=2.5484, kd_na=44.445, idd_bias_ua=53.456, idd_scaler_ua=101.16, leak_bias=4.3686e-09, leak_wake=-1.5777e-09, leak_scaler=1.6995e-08, pd_leak_na=19.786, pd_leak_bias_na=4.3686
-bias ss_cold: unit_p_ua=2.5508, unit_p_hi_ua=2.5448, unit_n_ua=2.55, unit_n_lo_ua=2.5493, kd_na=43.677, idd_bias_ua=54.461, idd_scaler_ua=101.17, leak_bias=4.192e-09, leak_wake=-1.3962e-09, leak_scaler=1.7252e-08, pd_leak_na=20.048, pd_leak_bias_na=4.192
-bias ss_hot: unit_p_ua=2.5518, unit_p_hi_ua=2.5508, unit_n_ua=2.5508, unit_n_lo_ua=2.5473, kd_na=45.662, idd_bias_ua=53.305, idd_scaler_ua=101.17, leak_bias=3.5727e-09, leak_wake=3.2773e-10, leak_scaler=2.8743e-09, pd_leak_na=6.7748, pd_leak_bias_na=3.5727
-bias ff_hot: unit_p_ua=2.5494, unit_p_hi_ua=2.5491, unit_n_ua=2.5488, unit_n_lo_ua=2.5461, kd_na=45.577, idd_bias_ua=52.593, idd_scaler_ua=101.15, leak_bias=4.4156e-09, leak_wake=6.4803e-09, leak_scaler=4.97e-09, pd_leak_na=15.866, pd_leak_bias_na=4.4156
-bias ff_cold: unit_p_ua=2.5485, unit_p_hi_ua=2.5481, unit_n_ua=2.5479, unit_n_lo_ua=2.5471, kd_na=43.422, idd_bias_ua=53.586, idd_scaler_ua=101.15, leak_bias=4.4457e-09, leak_wake=-1.3821e-09, leak_scaler=1.7137e-08, pd_leak_na=20.2, pd_leak_bias_na=4.4457
+bias tt: unit_p_ua=2.5498, unit_p_hi_ua=2.5495, unit_n_ua=2.5495, unit_n_lo_ua=2.5484, kd_na=44.445, idd_bias_ua=53.456, idd_scaler_ua=101.16, leak_bias=4.369e-09, leak_wake=-1.5777e-09, leak_scaler=1.6997e-08, pd_leak_na=19.788, pd_leak_bias_na=4.369
+bias ss_cold: unit_p_ua=2.5508, unit_p_hi_ua=2.5448, unit_n_ua=2.55, unit_n_lo_ua=2.5493, kd_na=43.677, idd_bias_ua=54.461, idd_scaler_ua=101.17, leak_bias=4.1917e-09, leak_wake=-1.3961e-09, leak_scaler=1.725e-08, pd_leak_na=20.046, pd_leak_bias_na=4.1917
+bias ss_hot: unit_p_ua=2.5518, unit_p_hi_ua=2.5508, unit_n_ua=2.5508, unit_n_lo_ua=2.5473, kd_na=45.662, idd_bias_ua=53.305, idd_scaler_ua=101.17, leak_bias=3.5749e-09, leak_wake=4.4049e-10, leak_scaler=2.8739e-09, pd_leak_na=6.8893, pd_leak_bias_na=3.5749
+bias ff_hot: unit_p_ua=2.5494, unit_p_hi_ua=2.5491, unit_n_ua=2.5488, unit_n_lo_ua=2.5461, kd_na=45.577, idd_bias_ua=52.593, idd_scaler_ua=101.15, leak_bias=4.4153e-09, leak_wake=6.7134e-09, leak_scaler=4.969e-09, pd_leak_na=16.098, pd_leak_bias_na=4.4153
+bias ff_cold: unit_p_ua=2.5485, unit_p_hi_ua=2.5481, unit_n_ua=2.5479, unit_n_lo_ua=2.5471, kd_na=43.422, idd_bias_ua=53.586, idd_scaler_ua=101.15, leak_bias=4.4452e-09, leak_wake=-1.3817e-09, leak_scaler=1.7135e-08, pd_leak_na=20.199, pd_leak_bias_na=4.4452
 ```
 
 ## wake
 
 ```
-wake tt: tpd=1.9581e-06, tpdr=1.0106e-06, thold=7.3509e-06, iref_peak_v=1.4114, hold_delay_us=6.3459, pd_delay_ns=953.05, bias_pd_delay_ns=5.622
-wake ss_cold: tpd=1.966e-06, tpdr=1.0117e-06, thold=7.1857e-06, iref_peak_v=1.4628, hold_delay_us=6.1807, pd_delay_ns=961.03, bias_pd_delay_ns=6.731
-wake ss_hot: tpd=1.9706e-06, tpdr=1.0129e-06, thold=7.9944e-06, iref_peak_v=1.4099, hold_delay_us=6.9894, pd_delay_ns=965.63, bias_pd_delay_ns=7.899
-wake ff_hot: tpd=1.9386e-06, tpdr=1.01e-06, thold=7.3837e-06, iref_peak_v=1.3382, hold_delay_us=6.3787, pd_delay_ns=933.6, bias_pd_delay_ns=4.981
-wake ff_cold: tpd=1.9366e-06, tpdr=1.0093e-06, thold=6.4384e-06, iref_peak_v=1.395, hold_delay_us=5.4334, pd_delay_ns=931.55, bias_pd_delay_ns=4.307
+wake tt: tpd=1.9581e-06, tpdr=1.0106e-06, thold=7.4044e-06, iref_peak_v=1.4114, hold_delay_us=6.3994, pd_delay_ns=953.05, bias_pd_delay_ns=5.622
+wake ss_cold: tpd=1.966e-06, tpdr=1.0117e-06, thold=7.229e-06, iref_peak_v=1.4628, hold_delay_us=6.224, pd_delay_ns=961.03, bias_pd_delay_ns=6.731
+wake ss_hot: tpd=1.9706e-06, tpdr=1.0129e-06, thold=8.0472e-06, iref_peak_v=1.4099, hold_delay_us=7.0422, pd_delay_ns=965.63, bias_pd_delay_ns=7.899
+wake ff_hot: tpd=1.9386e-06, tpdr=1.01e-06, thold=7.4471e-06, iref_peak_v=1.3382, hold_delay_us=6.4421, pd_delay_ns=933.6, bias_pd_delay_ns=4.981
+wake ff_cold: tpd=1.9366e-06, tpdr=1.0093e-06, thold=6.4902e-06, iref_peak_v=1.395, hold_delay_us=5.4852, pd_delay_ns=931.55, bias_pd_delay_ns=4.307
 ```
 
 ## scaler
@@ -76,21 +76,31 @@ scaler ff_cold: ratio_err_ja_pct=0.020122, ratio_err_j2_pct=0.0097826, ratio_err
 ## summer
 
 ```
-summer tt: e3=0.00011036..0.00033408, vob=1.9744, e25=0.00028022..0.00037409, vo2=2.0222, ratio_err_x3_pct=0.033408, ratio_err_x2p5_pct=0.037409, ob_min_v=1.9744, o2_min_v=2.0222
-summer ss_cold: e3=0.0001019..0.00064574, vob=1.553, e25=0.00019049..0.00029139, vo2=1.5959, ratio_err_x3_pct=0.064574, ratio_err_x2p5_pct=0.029139, ob_min_v=1.553, o2_min_v=1.5959
-summer ss_hot: e3=0.00017902..0.00043779, vob=1.7493, e25=0.00019547..0.00026658, vo2=1.8043, ratio_err_x3_pct=0.043779, ratio_err_x2p5_pct=0.026658, ob_min_v=1.7493, o2_min_v=1.8043
-summer ff_hot: e3=0.00022657..0.00053254, vob=2.4348, e25=0.00034869..0.00043838, vo2=2.4884, ratio_err_x3_pct=0.053254, ratio_err_x2p5_pct=0.043838, ob_min_v=2.4348, o2_min_v=2.4884
-summer ff_cold: e3=0.00014361..0.00058588, vob=2.2374, e25=0.00040333..0.00052595, vo2=2.2792, ratio_err_x3_pct=0.058588, ratio_err_x2p5_pct=0.052595, ob_min_v=2.2374, o2_min_v=2.2792
+summer tt: e3=0.00011022..0.00033421, vob=1.9744, e25=0.00028032..0.00037419, vo2=2.0222, ratio_err_x3_pct=0.033421, ratio_err_x2p5_pct=0.037419, ob_min_v=1.9744, o2_min_v=2.0222
+summer ss_cold: e3=0.000108..0.00064562, vob=1.553, e25=0.00019081..0.00029171, vo2=1.5959, ratio_err_x3_pct=0.064562, ratio_err_x2p5_pct=0.029171, ob_min_v=1.553, o2_min_v=1.5959
+summer ss_hot: e3=0.00016043..0.00039355, vob=1.7493, e25=0.0001982..0.00026931, vo2=1.8043, ratio_err_x3_pct=0.039355, ratio_err_x2p5_pct=0.026931, ob_min_v=1.7493, o2_min_v=1.8043
+summer ff_hot: e3=0.00022823..0.0005342, vob=2.4348, e25=0.00035314..0.00044282, vo2=2.4884, ratio_err_x3_pct=0.05342, ratio_err_x2p5_pct=0.044282, ob_min_v=2.4348, o2_min_v=2.4884
+summer ff_cold: e3=0.00015197..0.00058605, vob=2.2374, e25=0.00040366..0.00052628, vo2=2.2792, ratio_err_x3_pct=0.058605, ratio_err_x2p5_pct=0.052628, ob_min_v=2.2374, o2_min_v=2.2792
+```
+
+## precharge_stop
+
+```
+precharge_stop tt: ob_level=2.2425, o2_level=2.1663, ob_stop_mv=80.443, o2_stop_mv=76.362
+precharge_stop ss_cold: ob_level=1.7891, o2_level=1.7236, ob_stop_mv=80.019, o2_stop_mv=73.264
+precharge_stop ss_hot: ob_level=2.0652, o2_level=1.9723, ob_stop_mv=101.72, o2_stop_mv=88.025
+precharge_stop ff_hot: ob_level=2.7477, o2_level=2.6548, ob_stop_mv=84.635, o2_stop_mv=82.119
+precharge_stop ff_cold: ob_level=2.4707, o2_level=2.4055, ob_stop_mv=65.827, o2_stop_mv=68.787
 ```
 
 ## trimdac
 
 ```
-trimdac tt: final_low=-2.6171e-07, final_high=2.5358e-07, hold_fall=7.8058e-06, settle_low_us=1.7116, settle_high_us=1.5516, hold_us=5.8058, release_low_na=-261.71, release_high_na=253.58, lsb_na=8.155, step_max_lsb=1.0102, step_min_lsb=0.97483, range_lo_na=-260.95, range_hi_na=252.82, mid_na=-0.75119, lsb_cold_ratio=1.2447, lsb_hot_ratio=0.80152
-trimdac ss_cold: final_low=-3.3964e-07, final_high=3.2932e-07, hold_fall=7.6007e-06, settle_low_us=1.8884, settle_high_us=1.4884, hold_us=5.6007, release_low_na=-339.64, release_high_na=329.32, lsb_na=10.57, step_max_lsb=1.0189, step_min_lsb=0.95545, range_lo_na=-338.13, range_hi_na=327.79, mid_na=-1.2809, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
-trimdac ss_hot: final_low=-2.201e-07, final_high=2.1157e-07, hold_fall=8.4531e-06, settle_low_us=1.6916, settle_high_us=1.7516, hold_us=6.4531, release_low_na=-220.1, release_high_na=211.57, lsb_na=6.8404, step_max_lsb=1.0075, step_min_lsb=0.98314, range_lo_na=-219.74, range_hi_na=211.21, mid_na=-1.1169, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
-trimdac ff_hot: final_low=-1.9409e-07, final_high=1.8798e-07, hold_fall=7.8718e-06, settle_low_us=1.597, settle_high_us=1.637, hold_us=5.8718, release_low_na=-194.09, release_high_na=187.98, lsb_na=6.0485, step_max_lsb=1.0052, step_min_lsb=0.98661, range_lo_na=-193.58, range_hi_na=187.47, mid_na=-0.38032, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
-trimdac ff_cold: final_low=-3.0224e-07, final_high=2.9366e-07, hold_fall=6.8923e-06, settle_low_us=1.6596, settle_high_us=1.4596, hold_us=4.8923, release_low_na=-302.24, release_high_na=293.66, lsb_na=9.4309, step_max_lsb=1.013, step_min_lsb=0.96813, range_lo_na=-301.38, range_hi_na=292.77, mid_na=-0.70292, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
+trimdac tt: final_low=-2.6171e-07, final_high=2.5358e-07, hold_fall=7.8568e-06, settle_low_us=1.7116, settle_high_us=1.5516, hold_us=5.8568, release_low_na=-261.71, release_high_na=253.58, lsb_na=8.155, step_max_lsb=1.0102, step_min_lsb=0.97483, range_lo_na=-260.95, range_hi_na=252.82, mid_na=-0.75119, lsb_cold_ratio=1.2447, lsb_hot_ratio=0.80152
+trimdac ss_cold: final_low=-3.3964e-07, final_high=3.2932e-07, hold_fall=7.6493e-06, settle_low_us=1.8884, settle_high_us=1.4884, hold_us=5.6493, release_low_na=-339.64, release_high_na=329.32, lsb_na=10.57, step_max_lsb=1.0189, step_min_lsb=0.95545, range_lo_na=-338.13, range_hi_na=327.79, mid_na=-1.2809, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
+trimdac ss_hot: final_low=-2.201e-07, final_high=2.1157e-07, hold_fall=8.512e-06, settle_low_us=1.6916, settle_high_us=1.7516, hold_us=6.5119, release_low_na=-220.1, release_high_na=211.57, lsb_na=6.8404, step_max_lsb=1.0075, step_min_lsb=0.98314, range_lo_na=-219.74, range_hi_na=211.21, mid_na=-1.1169, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
+trimdac ff_hot: final_low=-1.9409e-07, final_high=1.8798e-07, hold_fall=7.9242e-06, settle_low_us=1.6142, settle_high_us=1.6542, hold_us=5.9242, release_low_na=-194.09, release_high_na=187.98, lsb_na=6.0485, step_max_lsb=1.0052, step_min_lsb=0.98661, range_lo_na=-193.58, range_hi_na=187.47, mid_na=-0.38032, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
+trimdac ff_cold: final_low=-3.0224e-07, final_high=2.9366e-07, hold_fall=6.9465e-06, settle_low_us=1.6596, settle_high_us=1.4596, hold_us=4.9465, release_low_na=-302.24, release_high_na=293.66, lsb_na=9.4309, step_max_lsb=1.013, step_min_lsb=0.96813, range_lo_na=-301.38, range_hi_na=292.77, mid_na=-0.70292, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
 ```
 
 ## outstage

@@ -15,9 +15,10 @@ Every figure in this sheet names the run that made it and says whether it comes 
 the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml` on the design
 as committed, run by `.ci/run` on a clean clone, with the core extracted from its layout (capacitance
 only) and the other blocks as schematic. The transistor figures are from ngspice 45 with the SKY130
-models under `$PDK_ROOT`. The two clean-clone runs of the last two design commits (the second adds the
-model's mirror row) gave the same figures row for row; `make datasheet` drew the transfer, mismatch and
-wake-up plots from the first.
+models under `$PDK_ROOT`. `make datasheet` drew the transfer and mismatch plots from the clean-clone
+run of the design before the precharge stops of the summing mirrors; the wake-up rows and plot are from
+`signoff sim signoff/gainlaw.toml wakeup` at the five corners on the design as committed (the same
+decks as the sign-off run), drawn by `gainlaw.plot wakeup`.
 
 ## How it works
 
@@ -103,12 +104,15 @@ bias first, then the chain with a precharge of the interstage gates, and OUT las
 by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
 hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB.
 
-At x = 6 OUT is within 1 dB of its final value 7.5 to 10.7 us after PD falls (sign-off run, extracted
-core); it misses the 10 us limit at ff_hot and ff_cold, 3.6 V, and ff_hot, 3.0 V, because the gate of the
-×3 summing mirror is still slewing from its power-down clamp on SQb's own current when the hold ends. At
-x = 4.4 the same slew is slower still, and OUT does not settle within the bench's 20 us record at tt,
-ss_cold and ff_cold. A receiver that needs the full gain law sooner should release PD earlier in its
-burst cycle by that margin.
+At x = 6 OUT is within 1 dB of its final value 6.9 to 9.8 us after PD falls, with at most 1.84 dB of
+overshoot (wakeup bench at every corner, 3.0 and 3.6 V, extracted core); the slowest release is at
+ss_hot and 3.6 V, where the hold is longest, and the largest overshoot at ff_cold and 3.0 V after a 1 us
+pulse. x = 9 takes at most 9.3 us. During the hold the gates of the two summing mirrors are pulled down
+until a replica of each mirror's unit stops the sink above its x = 4.4 level, and the squarers' own
+currents take them the rest of the way. At x = 4.4, where SQo's result is under 0.5% of its
+subtraction, OUT takes 8.6 to 12.4 us and overshoots up to 3.3 dB after a 1 us pulse at 3.0 V; it
+settles to within 0.8% of its held value at every corner. A receiver that starts its burst at the low
+end of the gain law should release PD about 12.5 us before it needs the output.
 
 ![wake-up at x = 6](wakeup_corners.png)
 
@@ -127,14 +131,14 @@ sign-off run of this commit unless it says otherwise.
 | trim code range | 1 to 62 | 14 to 48 | tt, 30 samples | extracted core | met |
 | trim code sigma | 8 codes | 8.96 codes | tt, 30 samples | extracted core | not met |
 | largest step between codes | 2 LSB | 1.06 LSB | tt, 30 samples | extracted core | met |
-| wake-up to within 1 dB, x = 6 | 10 us | 10.69 us | ff_hot, 3.6 V | extracted core | not met |
-| wake-up overshoot, x = 6 | 2 dB | 1.85 dB | ff_cold, 3.0 V | extracted core | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.22 us, 1.03 dB | | extracted core | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | never settles within 20 us at tt and the cold corners | | extracted core | not met |
-| settled current after release, x = 6 | within 0.2 dB | 0.014 dB | | extracted core | met |
-| settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.69 to 0.77 of the held value at x = 4.4 at the hot corners; no figure where x = 4.4 never settles | | extracted core | not met |
-| OUT after PD rises against before, x = 6 | 1.0 | 1.0016 | ss_cold, 3.0 V | extracted core | not met |
-| the same at x = 4.4 and 9 | 1.0 | 1.06 to 1.08 at x = 4.4 at the hot corners; no figure where x = 4.4 never settles | | extracted core | not met |
+| wake-up to within 1 dB, x = 6 | 10 us | 9.83 us | ss_hot, 3.6 V | extracted core | met |
+| wake-up overshoot, x = 6 | 2 dB | 1.84 dB | ff_cold, 3.0 V | extracted core | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.28 us, 0.86 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 12.41 us, 3.32 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | not met |
+| settled current after release, x = 6 | within 0.2 dB | 0.014 dB | tt, 3.6 V | extracted core | met |
+| settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.9922 of the held value (0.068 dB) | ss_hot, 3.6 V, x = 4.4 | extracted core | met |
+| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core | not met |
+| the same at x = 4.4 and 9 | 1.0 | 1.0017 | ss_hot, 3.6 V, x = 4.4 | extracted core | not met |
 | bias loss: overshoot | 2 dB | 0.82 dB | | extracted core | met |
 | bias loss: ICTL pin below VDD | 0 V or more | 1.83 V | | extracted core | met |
 | power-down supply current | 1 uA | 0.030 uA | ff_hot | extracted core | met |
@@ -166,7 +170,9 @@ accounts for 69 to 82% of what the bench measured for SQa, SQb and SQ2 (see Mode
 
 Each block's shortest bench was run once at the crossings that no sign-off corner covers: fast and
 hot at 3.0 V, slow and cold at 3.6 V, and resistors and capacitors at their high corner with fast
-devices and their low corner with slow ones (`make crossings`, schematic, the crossings record).
+devices and their low corner with slow ones (`make crossings`, schematic, the crossings record). That
+run predates the precharge stops on the summing mirrors and the wider precharge-phase threshold, and was
+not repeated.
 
 At the six crossings every block kept its function: the squarer law within 1.64% (ss_hot_rc_low), the
 scaler's copies within 0.13% and the summer's mirrors within 0.065%, the trim DAC's step at 5.2 to

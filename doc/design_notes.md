@@ -176,6 +176,52 @@ The sink is not kept, so the design stands as before it, with wakeup_time open. 
 overshoot against ss_hot's 0.24 us of margin; a sink that stops at the diode's level, or one timed
 apart from pre, is the next thing to try.
 
+**Precharge of ob and o2 with a stop.** The sink on ob now runs while hold is high and stops itself: a
+replica of the t4 unit with its gate on ob compares its current with a small reference from nb, and an
+inverter cuts the sink once the replica draws more. o2, the gate of the x2.5 mirror (about 5,600 um^2),
+has the same stop with a one-unit sink, because with ob brought to its level o2's own slew showed: x =
+4.4 overshot 9.4 dB at tt, 3.0 V (diagnostic decks cut from the sign-off wakeup bench, run to 22 us
+without signoff's ngspice start-up file, so their figures show the trend only). The block bench
+precharge_stop puts the stops 65 to 103 mV (ob) and 68 to 89 mV (o2) above the x = 4.4 levels at the
+five corners and both supplies. Three replicas were tried on ob. A w=80 l=20 replica (1,600 um^2)
+tracked the t4 diode, but its gate coupled ob's fall into q, which turned only near the x = 6 level at
+ff_cold, 3.0 V; with a cascode on pcas its drain was dragged to VSS while it was off and had to be
+recharged before q moved; w=16 l=4, the same w/l at a 25th of the gate, keeps the spread and turns in
+time. Gated by pre in place of hold, the sink ran out at ff_hot before ob arrived (10.2 us on such a
+deck). With the stops, the wakeup bench at every corner and supply (`signoff sim signoff/gainlaw.toml
+wakeup`, core extracted) gave wakeup_time 9.77 us worst (ss_hot, 3.6 V) and x = 4.4 settled everywhere
+(wakeup_settled_ends 0.995 to 1.003), but wakeup_overshoot rose from 1.85 to 2.10 dB at ff_cold, 3.0 V,
+on the release after the 1 us pulse: ua's pull-down, which runs for as long as pre, took ua about 100 mV
+under its level there, so u and SQb overshot and pushed ob 13 mV under its level when the hold ended.
+ob's slow arrival from above had hidden that before.
+
+**End of the precharge phase.** pre ends when the ramp passes a threshold near the NMOS VT, so it lasts
+0.40 to 0.43 of the hold's ramp at the hot corners and 0.62 to 0.68 at the cold ones. A wider NMOS in
+that inverter ends it earlier everywhere: w=40 gave wakeup_overshoot 1.46 dB but cut ua's precharge
+short at ss_hot, 3.6 V (wakeup_time 10.13 us). A second ramp with 0.59 of the timer's capacitance and an
+inverter like the hold's, ending pre at the same share of the hold everywhere, gave 9.34 us but 3.24 dB
+at ff_hot, 3.0 V, where pre then ran longer than before, and was not kept. w=14 gives wakeup_time 9.85
+us (ss_hot, 3.6 V) and wakeup_overshoot 1.86 dB (ff_cold, 3.0 V), both met, with x = 9 at 9.30 us and
+0.86 dB; with the smaller sinks and longer switches of the next entry the same bench gives 9.83 us, 1.84
+dB, and 9.28 us and 0.86 dB at x = 9. x = 4.4 still takes 10.3 to 12.4 us at 3.6 V (tt, ss_cold, ss_hot,
+ff_hot) and overshoots 2.3 to 3.3 dB at 3.0 V (tt, ss_cold, ff_hot, ff_cold), where SQo's result is
+under 0.5% of its subtraction and the last millivolts on ua and ob still move when the hold ends; those
+rows stay listed. ua's pull-down sits in the drawn core, so a stop on ua, the next step, means redrawing
+it.
+
+**Precharge sinks on nb, and OUT during a bias drop.** With the ob and o2 sinks at w=8 l=8 and w=4 l=8
+(about 100 um^2 of gate on nb), the biasloss bench at ss_hot read 7.05 dB on the return after the 1 us
+drop, against 0.13 dB before. The ngspice deck of that case with the internal nodes saved showed the
+cause, and a behaviour no row measures: during the 1 us drop OUT rises from 4.2 to about 10 uA with the
+hold still low, since the loss sense trips only at the end of the drop; which of the chain's currents
+falls first was not looked at. The extra gate slowed nb's fall so that the sense tripped about 20 ns
+later, which moved OUT's peak past the return, where biasloss_overshoot starts to look; in the design
+before the peak, about 10 uA, fell just before it. The sinks are now w=2 l=2 and w=1 l=2, with the same
+w/l, and the row reads 0.10 dB at ss_hot again (ss_hot, ss_cold and ff_cold run). Their switches were
+l=0.5 at first, and their leakage at ff_hot moved the summer bench's x3 ratio at 0.3 uA from 0.05 to
+0.19%; they are l=2 now, and it reads 0.053%. The rise during the drop is listed in signoff/pending
+under biasloss_drop, since no row measures OUT before the reference returns.
+
 **OUT still rising when PD comes.** The trim string settles with a tail of about 0.7 mV over more than
 10 us after a release, so OUT creeps up by a few parts in 1e4 until the next power-down. The entry row
 compares the 1 us after PD rises with the 1 us before, and the creep alone reads 1.0001 to 1.0016. It is
