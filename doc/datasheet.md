@@ -15,10 +15,10 @@ Every figure in this sheet names the run that made it and says whether it comes 
 the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml` on the design
 as committed, run by `.ci/run` on a clean clone, with the core extracted from its layout (capacitance
 only) and the other blocks as schematic. The transistor figures are from ngspice 45 with the SKY130
-models under `$PDK_ROOT`. `make datasheet` drew the transfer and mismatch plots from the clean-clone
-run of the design before the precharge stops of the summing mirrors; the wake-up rows and plot are from
-`signoff sim signoff/gainlaw.toml wakeup` at the five corners on the design as committed (the same
-decks as the sign-off run), drawn by `gainlaw.plot wakeup`.
+models under `$PDK_ROOT`. `make datasheet` drew the transfer, mismatch and wake-up plots from the
+clean-clone run of commit 8a47f21, the design as committed. The mismatch rows moved by up to 0.24 dB
+against the run before it with no change in the matched devices, since the mismatch samples are drawn
+per device and the summer gained devices; 30 samples resolve them to about 0.2 dB.
 
 ## How it works
 
@@ -91,7 +91,7 @@ The trim adds or removes a current of 8 nA per code at SQo's output, over −261
 trimdac at tt, schematic), which moves Iout most at the low end of the span. The receiver trims once,
 at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the code until Iout is nearest 1.00 uA · 10^(−0.42/20),
 the design's own error there, and stores the code. Over 30 mismatch samples the chosen code ran from
-14 to 48 with a sigma of 8.96 codes (sign-off run, mismatch bench), so the full range 0 to 63 is
+15 to 49 with a sigma of 8.99 codes (sign-off run, mismatch bench), so the full range 0 to 63 is
 needed in production. The largest step between neighbouring codes was 1.06 LSB.
 
 The DAC's step follows SQo's offset over temperature only in part: it is about 3% short of it at
@@ -125,11 +125,11 @@ sign-off run of this commit unless it says otherwise.
 |---|---|---|---|---|---|
 | error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.74 dB | tt | extracted core | met |
 | error at every corner and supply | within 1.5 dB | 1.70 dB | ss_hot, 3.0 V, x = 9 | extracted core | not met |
-| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.68 dB | tt | extracted core | not met |
-| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.75 dB | tt | extracted core | not met |
-| the same at −40 °C with the 27 °C code | within 1.5 dB | 2.11 dB | tt | extracted core | not met |
-| trim code range | 1 to 62 | 14 to 48 | tt, 30 samples | extracted core | met |
-| trim code sigma | 8 codes | 8.96 codes | tt, 30 samples | extracted core | not met |
+| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.65 dB | tt | extracted core | not met |
+| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.51 dB | tt | extracted core | not met |
+| the same at −40 °C with the 27 °C code | within 1.5 dB | 2.12 dB | tt | extracted core | not met |
+| trim code range | 1 to 62 | 15 to 49 | tt, 30 samples | extracted core | met |
+| trim code sigma | 8 codes | 8.99 codes | tt, 30 samples | extracted core | not met |
 | largest step between codes | 2 LSB | 1.06 LSB | tt, 30 samples | extracted core | met |
 | wake-up to within 1 dB, x = 6 | 10 us | 9.83 us | ss_hot, 3.6 V | extracted core | met |
 | wake-up overshoot, x = 6 | 2 dB | 1.84 dB | ff_cold, 3.0 V | extracted core | met |
@@ -139,12 +139,12 @@ sign-off run of this commit unless it says otherwise.
 | settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.9922 of the held value (0.068 dB) | ss_hot, 3.6 V, x = 4.4 | extracted core | met |
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core | not met |
 | the same at x = 4.4 and 9 | 1.0 | 1.0017 | ss_hot, 3.6 V, x = 4.4 | extracted core | not met |
-| bias loss: overshoot | 2 dB | 0.82 dB | | extracted core | met |
+| bias loss: overshoot | 2 dB | 0.77 dB | | extracted core | met |
 | bias loss: ICTL pin below VDD | 0 V or more | 1.83 V | | extracted core | met |
-| power-down supply current | 1 uA | 0.030 uA | ff_hot | extracted core | met |
+| power-down supply current | 1 uA | 0.031 uA | ff_hot | extracted core | met |
 | supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.732 mA | tt | extracted core | met |
-| start-up after a VDD ramp | 10 us | 4.04 us | ss_cold | extracted core | met |
-| overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
+| start-up after a VDD ramp | 10 us | 4.12 us | ss_cold | extracted core | met |
+| overshoot on small ICTL steps | 10% | 3.3% | ff_hot | extracted core | met |
 | model against transistors, x 4.4 to 9 | within 0.25 dB | 0.009 dB | ss_cold | model and extracted core | met |
 | model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.54 dB | ss_hot, 3.0 V | model from the extracted core | not met |
 | model's term for the summing and output mirrors | within 0.10 dB | 0.011 dB | ss_hot | model from the extracted core | met |
