@@ -17,7 +17,7 @@ vsw vdd vddw 0
 vss vdd vdds 0
 xbias vddb 0 iref pdr pdrb pb pc nb nc kd bias
 xwake vddw 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nb nc ictl wake
-xscaler vdds 0 ictl pd pdb pb pc nb nc ja j2 j1 scaler
+xscaler vdds 0 ictl pd pdb pb nb nc ja j2 j1 scaler
 vja ja 0 1.6
 vj2 j2 0 1.6
 vj1 j1 0 1.6

@@ -36,7 +36,7 @@ bq2 xdut.o2 0 i = 10n * v(kq2)
 bqo xdut.oo 0 i = 10n * v(kqo)
 bja 0 xdut.ja i = 0.01 * v(kja) * 0.31592 * i(vmctl)
 bj2 0 xdut.j2 i = 0.01 * v(kj2) * 0.15381 * i(vmctl)
-bj1 0 xdut.jo i = 0.01 * v(kj1) * 0.09224 * i(vmctl)
+bj1 0 xdut.jo i = 0.01 * v(kj1) * 0.09408 * i(vmctl)
 bxu 0 xdut.xcore.jb i = 0.01 * v(kxu) * (0.31592 * i(vmctl))^2 / 20.4u
 bxt 0 xdut.jo i = 0.01 * v(kxt) * 3 * ((0.31592 * i(vmctl))^2 / 20.4u)^2 / 122.4u
 bx25 xdut.jo 0 i = 0.01 * v(kx25) * 2.5 * (0.15381 * i(vmctl))^2 / 40.8u

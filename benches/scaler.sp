@@ -12,7 +12,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 xbias vdd 0 iref pd pdb pb pc nb nc kd bias
-xdut vdd 0 ictl pd pdb pb pc nb nc ja j2 j1 scaler
+xdut vdd 0 ictl pd pdb pb nb nc ja j2 j1 scaler
 vkd kd 0 1.75
 
 * loads held near the squarer input level
@@ -35,7 +35,7 @@ foreach vo 1.3 1.6 2.0
   * drawn ratios: ja four 25 um fingers on thirteen of 24.35 um, j2 two of 24.34, j1 one of 29.2
   let ea = abs(i(vja)/(0.31592*iin) - 1)*100
   let e2 = abs(i(vj2)/(0.15381*iin) - 1)*100
-  let e1 = abs(i(vj1)/(0.09224*iin) - 1)*100
+  let e1 = abs(i(vj1)/(0.09408*iin) - 1)*100
   if vecmax(ea) > worst_a
     let worst_a = vecmax(ea)
   end

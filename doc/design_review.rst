@@ -136,7 +136,7 @@ the revised plan, and 26 and 27 from slips planted in copies of the schematic.
      - IREF missing or dropped, then back: OUT spikes to 0.57 to 0.79 mA, and an ideal ICTL source drives the pin to 45 to 150 V.
      - serious
      - A bias-loss sense powers the chain down and restarts the hold, and clamps ICTL to VSS. The bench's control source has a compliance clamp.
-     - biasloss_overshoot and biasloss_ictl
+     - biasloss_overshoot, biasloss_drop and biasloss_ictl
    * - 17
      - The supply bench counted the load mirror's copy as the macro's current.
      - minor

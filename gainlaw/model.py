@@ -24,7 +24,7 @@ UNIT_BIAS = 2.55e-6
 POLYNOMIAL_UNIT = 0.2e-6
 
 # design values: scaler copies of Ictl, bias units of each cell, mirror gains
-SCALER_RATIO = {"a": 0.31592, "2": 0.15381, "1": 0.09224}
+SCALER_RATIO = {"a": 0.31592, "2": 0.15381, "1": 0.09408}
 BIAS_UNITS = {"a": 4, "b": 6, "2": 2, "o": 5}
 INTERSTAGE_GAIN = 4.0
 SUMMER_GAIN = {"b": 3.0, "2": 2.5}
@@ -33,8 +33,10 @@ CONSTANT = 2 * 0.1118 * POLYNOMIAL_UNIT
 TRIM_MID = 32
 TRIM_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 
-# least-squares polynomial for e^(x/2), the target of 2 Iy / (2 Iu)
-POLYNOMIAL = (0.348 ** 4, -(0.602 ** 2), 2.306, 0.1118)
+# polynomial for e^(x/2), the target of 2 Iy / (2 Iu): the least-squares one with its linear
+# coefficient 2 % higher, which centres the law's error over the corners (j1's ratio above)
+LINEAR_CENTRING = 1.02
+POLYNOMIAL = (0.348 ** 4, -(0.602 ** 2), 2.306 * LINEAR_CENTRING, 0.1118)
 
 # threshold mismatch of the kit's g5v0d10v5 devices, mV um, and the loops' device areas in um^2
 PELGROM_MV_UM = {"n": 8.2, "p": 12.0}
@@ -163,7 +165,7 @@ def coefficients(p, x=6.7):
 
 
 def coefficient_error_pct(made):
-    """Largest relative miss of the polynomial's coefficients, as made, against the least-squares ones."""
+    """Largest relative miss of the polynomial's coefficients, as made, against the design's ones."""
     return float(max(abs(value / target - 1) for value, target in zip(made, POLYNOMIAL)) * 100)
 
 

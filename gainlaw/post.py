@@ -36,7 +36,7 @@ def transfer(folder):
 
 
 TRIM_CODES = 64
-TRIM_TARGET_DB = -0.42
+TRIM_TARGET_DB = -0.08
 TRIM_X = 4.4
 TRIM_FLOOR = 0.5
 TRIM_MIN_CODES = 8
@@ -212,17 +212,26 @@ def biasloss(folder):
         raise measure.MeasureError(f"{path}: {len(arrivals)} arrivals and {len(drops)} drops of the reference")
     settles = []
     overshoots = []
+    finals = []
     for arrival in arrivals:
         end = min([drop for drop in drops if drop > arrival], default=times[-1])
         segment_times, segment_output = measure.between(times, output, arrival, end)
         final = measure.final_value(segment_times, segment_output, FINAL_WINDOW)
+        finals.append(final)
         settles.append(measure.settle_time(segment_times, segment_output, arrival, final, 1.0))
         overshoots.append(round(measure.overshoot_db(segment_times, segment_output, arrival, final), OVERSHOOT_DIGITS))
+    # while the reference is away: OUT's peak against the value it had settled to before the drop
+    rises = []
+    for drop, before in zip(drops, finals):
+        back = min(arrival for arrival in arrivals if arrival > drop)
+        drop_times, drop_output = measure.between(times, output, drop, back)
+        rises.append(round(measure.overshoot_db(drop_times, drop_output, drop, before), OVERSHOOT_DIGITS))
     return {
         "settle_us": max(settles) * 1e6,
         "overshoot_db": max(overshoots),
         "overshoot_late_db": overshoots[0],
         "overshoot_return_db": max(overshoots[1:], default=0.0),
+        "drop_rise_db": max(rises),
         "final_ua": final * 1e6,
         "ictl_peak_v": max(control),
         "ictl_headroom_v": min(rail - pin for rail, pin in zip(supply, control)),

@@ -1,5 +1,5 @@
 * control current scaler
-.subckt scaler vdd vss ictl pd pdb pb pc nb nc ja j2 j1
+.subckt scaler vdd vss ictl pd pdb pb nb nc ja j2 j1
 
 * input diode, thirteen cascoded fingers
 * fingers stay 20 um long and over 20 um wide, inside one model bin, so the ratios hold to 0.1 %
@@ -46,32 +46,45 @@ xmn2_2 n2 ictl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24.343 l=20 ad=7.0595 as=7
 xmn2c1 p2 nc n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=24.343 l=2 ad=7.0595 as=7.0595 pd=49.266 ps=49.266
 xmn2c2 p2 nc n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=24.343 l=2 ad=7.0595 as=7.0595 pd=49.266 ps=49.266
 
-* j1 sink, one finger widened to 1.168 of a ja finger
-xmn1 n1 ictl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=29.197 l=20 ad=8.4671 as=8.4671 pd=58.974 ps=58.974
-xmn1c p1 nc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=29.197 l=2 ad=8.4671 as=8.4671 pd=58.974 ps=58.974
+* j1 sink, one finger widened to 1.191 of a ja finger. the fit alone gives 1.168; 2 % more lifts
+* the error near x = 5 by about 0.3 dB against 0.1 dB near x = 8, which centres the hot corners'
+* dip and the typical curve (design notes, centring over the corners)
+xmn1 n1 ictl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=29.781 l=20 ad=8.6365 as=8.6365 pd=60.142 ps=60.142
+xmn1c p1 nc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=29.781 l=2 ad=8.6365 as=8.6365 pd=60.142 ps=60.142
 
-* pmos cascodes are 4 um long because 2 um ones lose 0.5 % between 1.3 and 2.0 V at ss_cold
-* ja pmos mirror, 1:1, 4800 um^2 of gate per side, wide for its feed's headroom at 3.0 v
+* the feeds' cascodes have a gate of their own, pf. on the shared pc their outputs stopped near
+* pc plus a threshold, about 2.1 V at ss_hot and 3.0 V, while the squarers' inputs reach 2.44 V
+* at x = 9, and ja ran 0.74 % short there. pf is a diode on two units, w=4 l=4, which sets 1.45
+* to 1.65 V across mirror and cascode over the corners and keeps ja within 0.15 % of its 3.6 V
+* value at x = 9 and 3.0 V. the cascodes are w/l 160 to 480, near weak inversion, so they need
+* about 0.1 V. the l=1 bin shows none of the impact-ionisation current of the l=2 one at ff_cold.
+* the sink is short (w=2 l=2) to keep gate off nb, whose fall the bias-loss sense watches.
+xpfs pf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfd pf pf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ja pmos mirror, 1:1, 4800 um^2 of gate per side, wide for its feed's headroom at 3.0 v.
+* a wider one would lower its overdrive further but double the gate charge that pa slews
+* after a release
 xmpda1 qda pa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=20 nf=10 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xmpdca1 pa pc qda vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4 nf=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmpdca1 pa pf qda vdd sky130_fd_pr__pfet_g5v0d10v5 w=480 l=1 nf=20 ad=139.2 as=139.2 pd=961.16 ps=961.16
 xmpoa1 qoa pa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=20 nf=10 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xmpoca1 ja pc qoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4 nf=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmpoca1 ja pf qoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=480 l=1 nf=20 ad=139.2 as=139.2 pd=961.16 ps=961.16
 
 * j2 pmos mirror, 1:1, 2400 um^2 of gate per side
 xmpd21 qd2 p2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmpdc21 p2 pc qd2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpdc21 p2 pf qd2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=321.16 ps=321.16
 xmpd22 qd2 p2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmpdc22 p2 pc qd2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpdc22 p2 pf qd2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=321.16 ps=321.16
 xmpo21 qo2 p2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmpoc21 j2 pc qo2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpoc21 j2 pf qo2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=321.16 ps=321.16
 xmpo22 qo2 p2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmpoc22 j2 pc qo2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpoc22 j2 pf qo2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=321.16 ps=321.16
 
 * j1 pmos mirror, 1:1, 2000 um^2 of gate per side
 xmpd11 qd1 p1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xmpdc11 p1 pc qd1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpdc11 p1 pf qd1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=321.16 ps=321.16
 xmpo11 qo1 p1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
-xmpoc11 j1 pc qo1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpoc11 j1 pf qo1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=321.16 ps=321.16
 
 * power-down clamps, the ictl clamp also takes the outside current
 xmcic ictl pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,6 +96,7 @@ xmcp1 p1 pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 cw_ictl ictl vss 50f
 cw_ci ci vss 30f
 cw_pa pa vss 40f
+cw_pf pf vss 30f
 cw_p2 p2 vss 30f
 cw_p1 p1 vss 25f
 cw_ja ja vss 40f

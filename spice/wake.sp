@@ -46,16 +46,20 @@ xmtl1 tl1 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmtl3 tl3 lost tl1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtl2 ramp hold tl3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias loss, a cascoded sink of three units against a pull-up of about one unit at tt
-* a pull-up ten times weaker left the sense node below its threshold through a 1 us drop at ss_hot.
+* bias loss, a cascoded sink of three units against a pull-up of about one and a half units at tt.
+* the pull-up is a stack gated from vss, so its current runs from 2 uA (ss_hot, 3.0 V) to 5.4 uA
+* (ff_cold, 3.6 V), and the sense trips when nb's units fall to 26 to 70 % of their value.
+* a pull-up ten times weaker left the sense node below its threshold through a 1 us drop at ss_hot,
+* and one of half the present width tripped only at the end of that drop, after OUT had risen to
+* 10 to 13 uA from 4.3 uA.
 * a lost bias discharges the ramp, so the hold starts again when the reference returns.
 * the cascode keeps the sense off until nc is up too, because the scaler's control cascode needs it.
 xmbs bsn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbsc sense nc bsn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbu1 sense vss bu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbu2 bu1 vss bu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbu3 bu2 vss bu3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbu4 bu3 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbu1 sense vss bu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbu2 bu1 vss bu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbu3 bu2 vss bu3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbu4 bu3 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbi1n senseb sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbi1p senseb sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbi2n lost senseb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

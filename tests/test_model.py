@@ -63,7 +63,7 @@ def test_design_error_is_the_polynomial_error_and_the_gain():
     scale = model.OUTPUT_GAIN * (2 * model.POLYNOMIAL_UNIT) ** 2 / (8 * 5 * 2.55e-6) / (100e-6 * math.exp(-9))
     expected = 20 * np.log10(scale * polynomial(X) ** 2 / np.exp(X))
     assert error == pytest.approx(expected, abs=0.01)
-    assert np.min(expected) == pytest.approx(-0.65 + 20 * math.log10(scale), abs=0.02)
+    assert np.min(expected) == pytest.approx(-0.36 + 20 * math.log10(scale), abs=0.02)
 
 
 def test_factor_of_two_in_a_ratio_is_caught():

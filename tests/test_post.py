@@ -296,7 +296,7 @@ def test_startup_missing_case_or_short_record_fails(tmp_path):
     assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
-def loss_case(folder, bumps=(0.0, 0.0, 0.0), pin_peak=1.9, supply=3.3, final=5e-6, tau=0.5e-6):
+def loss_case(folder, bumps=(0.0, 0.0, 0.0), pin_peak=1.9, supply=3.3, final=5e-6, tau=0.5e-6, drop_peak=None):
     times = [81e-6 * k / 8100 for k in range(8101)]
     arrivals = (10e-6, 31e-6, 61e-6)
     missing = ((0.0, 10e-6), (30e-6, 31e-6), (51e-6, 61e-6))
@@ -308,6 +308,9 @@ def loss_case(folder, bumps=(0.0, 0.0, 0.0), pin_peak=1.9, supply=3.3, final=5e-
         enable.append(0.0 if absent else 1.0)
         control.append(pin_peak if absent and time > 52e-6 else 1.6)
         last = max([(arrival, bump) for arrival, bump in zip(arrivals, bumps) if arrival <= time], default=None)
+        if drop_peak is not None and 30e-6 <= time < 31e-6:
+            output.append(final * (1 + (drop_peak - 1) * (time - 30e-6) / 1e-6))
+            continue
         if absent or last is None or time < last[0] + 2e-6:
             output.append(1e-12)
             continue
@@ -328,6 +331,18 @@ def test_biasloss_takes_the_worst_arrival(tmp_path, bumps, worst):
     assert figures["overshoot_db"] == figures[f"overshoot_{worst}_db"]
     expected = 2e-6 - 0.5e-6 * math.log(1 - 10 ** (-1 / 20))
     assert figures["settle_us"] >= expected * 1e6 - 0.02
+
+
+def test_biasloss_output_held_while_the_reference_is_away(tmp_path):
+    loss_case(tmp_path)
+    assert post.biasloss(str(tmp_path))["drop_rise_db"] == 0.0
+
+
+def test_biasloss_rise_during_a_drop(tmp_path):
+    loss_case(tmp_path, drop_peak=2.0)
+    figures = post.biasloss(str(tmp_path))
+    assert figures["drop_rise_db"] == pytest.approx(20 * math.log10(2.0), abs=0.05)
+    assert figures["overshoot_return_db"] < 1.0
 
 
 def test_biasloss_pin_headroom(tmp_path):

@@ -19,7 +19,7 @@ vtrimhi thi 0 dc {vdd}
 
 xbias vdd 0 iref pdr pdrb pb pc nb nc kd bias
 xwake vdd 0 pdpin pd pdb pdr pdrb hold holdb pre pb pc nb nc ictl wake
-xscaler vdd 0 ictl pd pdb pb pc nb nc jas j2s j1 scaler
+xscaler vdd 0 ictl pd pdb pb nb nc jas j2s j1 scaler
 xcore vdd 0 ja j2 jo obc o2c ooc pd pdb pre pb pc nb core
 xsummer vdd 0 ob o2 sum pd pdb 0 pb pc nb nc summer
 xtrim vdd 0 tlo tlo tlo tlo tlo thi trimc pd pdb pb pc nb nc trimdac

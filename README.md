@@ -10,7 +10,8 @@ The exponential is the least-squares polynomial
 
     e^(0.5x) ~ (0.348x)^4 - (0.602x)^2 + 2.306x + 0.1118
 
-in current mode, squared once more, since e^x = (e^(0.5x))^2. Every signal device is a kit
+with its linear term made 2% higher (2.352x), which centres the error over the corners, in current mode,
+squared once more, since e^x = (e^(0.5x))^2. Every signal device is a kit
 g5v0d10v5 transistor working in saturation. The squarer is an up-down MOS translinear loop
 (VGS1 + VGS3 = VGS2 + VGS4) with a local loop that forces its bias device and a lifted common source for
 its grounded pair. SQa, SQb and SQ2 subtract their bias from copies of their own IB sources; SQo, whose

@@ -36,41 +36,41 @@ loopstep ff_cold: final=2.5461e-06..7.6379e-06, peak=4.1557e-06..4.7478e-05, hig
 ## headroom
 
 ```
-headroom tt: loop_mv=199.8, xp4c_mv=362.02, xk1_mv=114.97, subtraction_mv=260.66, copy_mv=123.92, sinks_mv=200.83, ja_feed_mv=187.3, j2_feed_mv=218.71, jo_feed_mv=63.327, t2_mv=144.43, outstage_mv=58.495, headroom_mv=58.495
-headroom ss_cold: loop_mv=-54.795, xp4c_mv=327.99, xk1_mv=-137.95, subtraction_mv=238.44, copy_mv=118.65, sinks_mv=190.87, ja_feed_mv=174.31, j2_feed_mv=201.9, jo_feed_mv=49.623, t2_mv=120.01, outstage_mv=47.535, headroom_mv=-137.95
-headroom ss_hot: loop_mv=-57.96, xp4c_mv=-318.58, xk1_mv=-214.46, subtraction_mv=297.01, copy_mv=-268.04, sinks_mv=257.26, ja_feed_mv=-323.84, j2_feed_mv=-307.86, jo_feed_mv=-265.08, t2_mv=180.43, outstage_mv=111.05, headroom_mv=-323.84
-headroom ff_hot: loop_mv=33.376, xp4c_mv=300.52, xk1_mv=412.66, subtraction_mv=265.58, copy_mv=127.96, sinks_mv=218.49, ja_feed_mv=199.75, j2_feed_mv=235.96, jo_feed_mv=81.317, t2_mv=177.29, outstage_mv=74.489, headroom_mv=33.376
-headroom ff_cold: loop_mv=184.94, xp4c_mv=970.36, xk1_mv=532.08, subtraction_mv=228.62, copy_mv=110.26, sinks_mv=163.5, ja_feed_mv=165.9, j2_feed_mv=192.42, jo_feed_mv=52.581, t2_mv=121.2, outstage_mv=46.332, headroom_mv=46.332
+headroom tt: loop_mv=199.87, xp4c_mv=362.08, xk1_mv=114.99, subtraction_mv=260.66, copy_mv=123.98, sinks_mv=200.83, ja_feed_mv=92.616, j2_feed_mv=109.39, jo_feed_mv=63.394, t2_mv=144.45, outstage_mv=57.012, headroom_mv=57.012
+headroom ss_cold: loop_mv=-54.707, xp4c_mv=327.37, xk1_mv=-138.05, subtraction_mv=238.44, copy_mv=118.81, sinks_mv=190.87, ja_feed_mv=62.739, j2_feed_mv=76.964, jo_feed_mv=49.824, t2_mv=120.08, outstage_mv=46.536, headroom_mv=-138.05
+headroom ss_hot: loop_mv=-60.022, xp4c_mv=-322.51, xk1_mv=-215.36, subtraction_mv=297.04, copy_mv=-274.45, sinks_mv=257.26, ja_feed_mv=-17.684, j2_feed_mv=-11.051, jo_feed_mv=20.388, t2_mv=178.9, outstage_mv=99.943, headroom_mv=-322.51
+headroom ff_hot: loop_mv=33.383, xp4c_mv=300.54, xk1_mv=412.66, subtraction_mv=265.57, copy_mv=127.97, sinks_mv=218.49, ja_feed_mv=126.46, j2_feed_mv=147.12, jo_feed_mv=81.334, t2_mv=177.3, outstage_mv=72.565, headroom_mv=33.383
+headroom ff_cold: loop_mv=184.94, xp4c_mv=968.14, xk1_mv=531.21, subtraction_mv=228.62, copy_mv=110.24, sinks_mv=163.5, ja_feed_mv=97.796, j2_feed_mv=111.42, jo_feed_mv=52.545, t2_mv=121.19, outstage_mv=44.893, headroom_mv=44.893
 ```
 
 ## bias
 
 ```
-bias tt: unit_p_ua=2.5498, unit_p_hi_ua=2.5495, unit_n_ua=2.5495, unit_n_lo_ua=2.5484, kd_na=44.445, idd_bias_ua=53.456, idd_scaler_ua=101.16, leak_bias=4.369e-09, leak_wake=-1.5777e-09, leak_scaler=1.6997e-08, pd_leak_na=19.788, pd_leak_bias_na=4.369
-bias ss_cold: unit_p_ua=2.5508, unit_p_hi_ua=2.5448, unit_n_ua=2.55, unit_n_lo_ua=2.5493, kd_na=43.677, idd_bias_ua=54.461, idd_scaler_ua=101.17, leak_bias=4.1917e-09, leak_wake=-1.3961e-09, leak_scaler=1.725e-08, pd_leak_na=20.046, pd_leak_bias_na=4.1917
-bias ss_hot: unit_p_ua=2.5518, unit_p_hi_ua=2.5508, unit_n_ua=2.5508, unit_n_lo_ua=2.5473, kd_na=45.662, idd_bias_ua=53.305, idd_scaler_ua=101.17, leak_bias=3.5749e-09, leak_wake=4.4049e-10, leak_scaler=2.8739e-09, pd_leak_na=6.8893, pd_leak_bias_na=3.5749
-bias ff_hot: unit_p_ua=2.5494, unit_p_hi_ua=2.5491, unit_n_ua=2.5488, unit_n_lo_ua=2.5461, kd_na=45.577, idd_bias_ua=52.593, idd_scaler_ua=101.15, leak_bias=4.4153e-09, leak_wake=6.7134e-09, leak_scaler=4.969e-09, pd_leak_na=16.098, pd_leak_bias_na=4.4153
-bias ff_cold: unit_p_ua=2.5485, unit_p_hi_ua=2.5481, unit_n_ua=2.5479, unit_n_lo_ua=2.5471, kd_na=43.422, idd_bias_ua=53.586, idd_scaler_ua=101.15, leak_bias=4.4452e-09, leak_wake=-1.3817e-09, leak_scaler=1.7135e-08, pd_leak_na=20.199, pd_leak_bias_na=4.4452
+bias tt: unit_p_ua=2.5498, unit_p_hi_ua=2.5495, unit_n_ua=2.5495, unit_n_lo_ua=2.5484, kd_na=44.445, idd_bias_ua=53.456, idd_scaler_ua=106.86, leak_bias=2.9019e-09, leak_wake=-1.5621e-09, leak_scaler=1.4268e-08, pd_leak_na=15.608, pd_leak_bias_na=2.9019
+bias ss_cold: unit_p_ua=2.5508, unit_p_hi_ua=2.5448, unit_n_ua=2.55, unit_n_lo_ua=2.5493, kd_na=43.677, idd_bias_ua=54.461, idd_scaler_ua=106.65, leak_bias=3.3582e-09, leak_wake=-1.3415e-09, leak_scaler=1.3187e-08, pd_leak_na=15.204, pd_leak_bias_na=3.3582
+bias ss_hot: unit_p_ua=2.5518, unit_p_hi_ua=2.5508, unit_n_ua=2.5508, unit_n_lo_ua=2.5473, kd_na=45.662, idd_bias_ua=53.305, idd_scaler_ua=106.36, leak_bias=1.9396e-09, leak_wake=4.476e-10, leak_scaler=7.1342e-09, pd_leak_na=9.5214, pd_leak_bias_na=1.9396
+bias ff_hot: unit_p_ua=2.5494, unit_p_hi_ua=2.5491, unit_n_ua=2.5488, unit_n_lo_ua=2.5461, kd_na=45.577, idd_bias_ua=52.593, idd_scaler_ua=106.97, leak_bias=2.3958e-09, leak_wake=6.7237e-09, leak_scaler=8.5894e-09, pd_leak_na=17.709, pd_leak_bias_na=2.3958
+bias ff_cold: unit_p_ua=2.5485, unit_p_hi_ua=2.5481, unit_n_ua=2.5479, unit_n_lo_ua=2.5471, kd_na=43.422, idd_bias_ua=53.586, idd_scaler_ua=107.54, leak_bias=3.4099e-09, leak_wake=-1.3509e-09, leak_scaler=1.349e-08, pd_leak_na=15.549, pd_leak_bias_na=3.4099
 ```
 
 ## wake
 
 ```
-wake tt: tpd=1.9581e-06, tpdr=1.0106e-06, thold=7.4044e-06, iref_peak_v=1.4114, hold_delay_us=6.3994, pd_delay_ns=953.05, bias_pd_delay_ns=5.622
-wake ss_cold: tpd=1.966e-06, tpdr=1.0117e-06, thold=7.229e-06, iref_peak_v=1.4628, hold_delay_us=6.224, pd_delay_ns=961.03, bias_pd_delay_ns=6.731
-wake ss_hot: tpd=1.9706e-06, tpdr=1.0129e-06, thold=8.0472e-06, iref_peak_v=1.4099, hold_delay_us=7.0422, pd_delay_ns=965.63, bias_pd_delay_ns=7.899
-wake ff_hot: tpd=1.9386e-06, tpdr=1.01e-06, thold=7.4471e-06, iref_peak_v=1.3382, hold_delay_us=6.4421, pd_delay_ns=933.6, bias_pd_delay_ns=4.981
-wake ff_cold: tpd=1.9366e-06, tpdr=1.0093e-06, thold=6.4902e-06, iref_peak_v=1.395, hold_delay_us=5.4852, pd_delay_ns=931.55, bias_pd_delay_ns=4.307
+wake tt: tpd=1.9717e-06, tpdr=1.0106e-06, thold=7.4041e-06, iref_peak_v=1.4114, hold_delay_us=6.3991, pd_delay_ns=966.67, bias_pd_delay_ns=5.622
+wake ss_cold: tpd=1.9736e-06, tpdr=1.0117e-06, thold=7.2286e-06, iref_peak_v=1.4628, hold_delay_us=6.2236, pd_delay_ns=968.58, bias_pd_delay_ns=6.731
+wake ss_hot: tpd=1.9871e-06, tpdr=1.0129e-06, thold=8.047e-06, iref_peak_v=1.4098, hold_delay_us=7.042, pd_delay_ns=982.09, bias_pd_delay_ns=7.899
+wake ff_hot: tpd=1.9601e-06, tpdr=1.01e-06, thold=7.4464e-06, iref_peak_v=1.3381, hold_delay_us=6.4414, pd_delay_ns=955.07, bias_pd_delay_ns=4.981
+wake ff_cold: tpd=1.9493e-06, tpdr=1.0093e-06, thold=6.4895e-06, iref_peak_v=1.395, hold_delay_us=5.4845, pd_delay_ns=944.32, bias_pd_delay_ns=4.307
 ```
 
 ## scaler
 
 ```
-scaler tt: ratio_err_ja_pct=0.0074148, ratio_err_j2_pct=0.0056111, ratio_err_j1_pct=0.031531, vctl_90u_v=1.1323
-scaler ss_cold: ratio_err_ja_pct=0.010282, ratio_err_j2_pct=0.0069945, ratio_err_j1_pct=0.053383, vctl_90u_v=1.1779
-scaler ss_hot: ratio_err_ja_pct=0.013597, ratio_err_j2_pct=0.0034313, ratio_err_j1_pct=0.059292, vctl_90u_v=1.1084
-scaler ff_hot: ratio_err_ja_pct=0.010921, ratio_err_j2_pct=0.010258, ratio_err_j1_pct=0.079759, vctl_90u_v=1.07
-scaler ff_cold: ratio_err_ja_pct=0.020122, ratio_err_j2_pct=0.0097826, ratio_err_j1_pct=0.12833, vctl_90u_v=1.141
+scaler tt: ratio_err_ja_pct=0.025018, ratio_err_j2_pct=0.020178, ratio_err_j1_pct=0.027244, vctl_90u_v=1.1323
+scaler ss_cold: ratio_err_ja_pct=0.027676, ratio_err_j2_pct=0.028875, ratio_err_j1_pct=0.069934, vctl_90u_v=1.1779
+scaler ss_hot: ratio_err_ja_pct=0.026286, ratio_err_j2_pct=0.013506, ratio_err_j1_pct=0.077195, vctl_90u_v=1.1084
+scaler ff_hot: ratio_err_ja_pct=0.026337, ratio_err_j2_pct=0.027432, ratio_err_j1_pct=0.074874, vctl_90u_v=1.07
+scaler ff_cold: ratio_err_ja_pct=0.023669, ratio_err_j2_pct=0.028661, ratio_err_j1_pct=0.13081, vctl_90u_v=1.141
 ```
 
 ## summer
@@ -96,11 +96,11 @@ precharge_stop ff_cold: ob_level=2.4707, o2_level=2.4055, ob_stop_mv=65.827, o2_
 ## trimdac
 
 ```
-trimdac tt: final_low=-2.6171e-07, final_high=2.5358e-07, hold_fall=7.8568e-06, settle_low_us=1.7116, settle_high_us=1.5516, hold_us=5.8568, release_low_na=-261.71, release_high_na=253.58, lsb_na=8.155, step_max_lsb=1.0102, step_min_lsb=0.97483, range_lo_na=-260.95, range_hi_na=252.82, mid_na=-0.75119, lsb_cold_ratio=1.2447, lsb_hot_ratio=0.80152
-trimdac ss_cold: final_low=-3.3964e-07, final_high=3.2932e-07, hold_fall=7.6493e-06, settle_low_us=1.8884, settle_high_us=1.4884, hold_us=5.6493, release_low_na=-339.64, release_high_na=329.32, lsb_na=10.57, step_max_lsb=1.0189, step_min_lsb=0.95545, range_lo_na=-338.13, range_hi_na=327.79, mid_na=-1.2809, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
-trimdac ss_hot: final_low=-2.201e-07, final_high=2.1157e-07, hold_fall=8.512e-06, settle_low_us=1.6916, settle_high_us=1.7516, hold_us=6.5119, release_low_na=-220.1, release_high_na=211.57, lsb_na=6.8404, step_max_lsb=1.0075, step_min_lsb=0.98314, range_lo_na=-219.74, range_hi_na=211.21, mid_na=-1.1169, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
-trimdac ff_hot: final_low=-1.9409e-07, final_high=1.8798e-07, hold_fall=7.9242e-06, settle_low_us=1.6142, settle_high_us=1.6542, hold_us=5.9242, release_low_na=-194.09, release_high_na=187.98, lsb_na=6.0485, step_max_lsb=1.0052, step_min_lsb=0.98661, range_lo_na=-193.58, range_hi_na=187.47, mid_na=-0.38032, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
-trimdac ff_cold: final_low=-3.0224e-07, final_high=2.9366e-07, hold_fall=6.9465e-06, settle_low_us=1.6596, settle_high_us=1.4596, hold_us=4.9465, release_low_na=-302.24, release_high_na=293.66, lsb_na=9.4309, step_max_lsb=1.013, step_min_lsb=0.96813, range_lo_na=-301.38, range_hi_na=292.77, mid_na=-0.70292, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
+trimdac tt: final_low=-2.6171e-07, final_high=2.5359e-07, hold_fall=7.8684e-06, settle_low_us=1.7278, settle_high_us=1.5678, hold_us=5.8684, release_low_na=-261.71, release_high_na=253.59, lsb_na=8.155, step_max_lsb=1.0102, step_min_lsb=0.97483, range_lo_na=-260.95, range_hi_na=252.82, mid_na=-0.75119, lsb_cold_ratio=1.2447, lsb_hot_ratio=0.80152
+trimdac ss_cold: final_low=-3.3964e-07, final_high=3.2932e-07, hold_fall=7.6529e-06, settle_low_us=1.8943, settle_high_us=1.4943, hold_us=5.6529, release_low_na=-339.64, release_high_na=329.32, lsb_na=10.57, step_max_lsb=1.0189, step_min_lsb=0.95545, range_lo_na=-338.13, range_hi_na=327.79, mid_na=-1.2809, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
+trimdac ss_hot: final_low=-2.201e-07, final_high=2.1157e-07, hold_fall=8.5097e-06, settle_low_us=1.7176, settle_high_us=1.7576, hold_us=6.5097, release_low_na=-220.1, release_high_na=211.57, lsb_na=6.8404, step_max_lsb=1.0075, step_min_lsb=0.98314, range_lo_na=-219.74, range_hi_na=211.21, mid_na=-1.1169, lsb_cold_ratio=1.24, lsb_hot_ratio=0.80245
+trimdac ff_hot: final_low=-1.9409e-07, final_high=1.8798e-07, hold_fall=7.939e-06, settle_low_us=1.6165, settle_high_us=1.6565, hold_us=5.939, release_low_na=-194.09, release_high_na=187.98, lsb_na=6.0485, step_max_lsb=1.0052, step_min_lsb=0.98661, range_lo_na=-193.58, range_hi_na=187.47, mid_na=-0.38032, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
+trimdac ff_cold: final_low=-3.0224e-07, final_high=2.9366e-07, hold_fall=6.9505e-06, settle_low_us=1.658, settle_high_us=1.458, hold_us=4.9505, release_low_na=-302.24, release_high_na=293.66, lsb_na=9.4309, step_max_lsb=1.013, step_min_lsb=0.96813, range_lo_na=-301.38, range_hi_na=292.77, mid_na=-0.70292, lsb_cold_ratio=1.2473, lsb_hot_ratio=0.79996
 ```
 
 ## outstage

@@ -26,7 +26,8 @@ The macro builds e^(x/2) as the least-squares polynomial
 
     f(x) = (0.348 x)^4 − (0.602 x)^2 + 2.306 x + 0.1118
 
-in current mode and squares it once more, since e^x = (e^(x/2))^2. A scaler copies Ictl three times
+with its linear term made 2% higher (2.352 x), which centres the error over the corners, in current mode
+and squares it once more, since e^x = (e^(x/2))^2. A scaler copies Ictl three times
 (ja, j2 and j1). SQa and SQb in cascade, with a ×4 mirror between them, make the quartic term; SQ2 makes
 the quadratic; j1 is the linear term and a bias-derived current kd the constant. The summer adds them
 into jo = 2 Iu f(x) with Iu = 0.2 uA. SQo squares jo, and the output stage mirrors SQo's current into OUT
@@ -41,7 +42,7 @@ a replica at zero input, whose offset the trim sets.
 |---|---|
 | bias | IREF diode, cascoded PMOS and NMOS distribution, the constant kd |
 | wake | PD decode, release sequence with hold and precharge on a MIM capacitor, loss-of-bias sense |
-| scaler | ICTL diode and ratioed cascode copies ja = 0.316 Ictl, j2 = 0.154 Ictl, j1 = 0.092 Ictl |
+| scaler | ICTL diode and ratioed cascode copies ja = 0.316 Ictl, j2 = 0.154 Ictl, j1 = 0.094 Ictl |
 | core (drawn) | SQa, SQb, SQ2, SQo with bias sources, replica and the ×4 mirror |
 | summer | ×3 mirror on SQb's output, ×2.5 mirror on SQ2's, summing node jo |
 | trimdac | 63-unit poly string with a binary tap tree, 8 nA steps into SQo's output |
@@ -89,8 +90,8 @@ copies that lose saturation at x = 9.
 
 The trim adds or removes a current of 8 nA per code at SQo's output, over −261 to +253 nA (block bench
 trimdac at tt, schematic), which moves Iout most at the low end of the span. The receiver trims once,
-at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the code until Iout is nearest 1.00 uA · 10^(−0.42/20),
-the design's own error there, and stores the code. Over 30 mismatch samples the chosen code ran from
+at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the code until Iout is nearest 1.00 uA · 10^(−0.08/20),
+the design's own error there at mid-code (transfer bench at tt, extracted core), and stores the code. Over 30 mismatch samples the chosen code ran from
 15 to 49 with a sigma of 8.99 codes (sign-off run, mismatch bench), so the full range 0 to 63 is
 needed in production. The largest step between neighbouring codes was 1.06 LSB.
 

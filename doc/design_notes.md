@@ -53,7 +53,35 @@ tried. Loop devices twice as wide gave positive margins but an expansive law (+2
 lifted-source device (xmv 7.5n) with narrower xp2c, xp4c and xk1 gave every margin positive and the two
 supplies within 0.1 dB, but raised the own-source cells' zero-input drift at 125 C from -0.04 to -0.11% of
 2 IB (-2.0 dB at ss_hot, -1.86 dB at ff_hot). Putting SQb back on a replica to remove that drift drew
-821 uA. The cell stays as it was, and error_corners at ss_hot and 3.0 V is listed as unmet.
+821 uA. The cell stays as it was.
+
+**Feeds stopped at pc plus a threshold.** The scaler's feeds (ja, j2, j1) were cascoded from the shared
+pc, so their outputs could rise only to about pc plus a PMOS threshold, 2.1 V at ss_hot and 3.0 V, below
+the squarers' inputs at 2.44 V; ja ran 0.74% short at x = 9, about -0.45 dB of Iout. An ideal gate swept
+against VDD showed the window in which ja stays within 0.15% of its 3.6 V value at 3.0 V and x = 9: 1.35
+to 1.45 V below VDD at ff_hot and ss_hot, 1.6 V or more at ss_cold, which a diode follows. The feeds'
+cascodes now take a gate of their own, pf, from a w=4 l=4 diode on two units (1.45 to 1.65 V below VDD
+over the corners), and are w/l 160 to 480 so that they need about 0.1 V. Doubling the ja mirror as well
+would lower its overdrive further, but doubles the gate charge that pa slews after a release, and was not
+kept. The transfer at ss_hot and 3.0 V went from -1.70 to -1.56 dB (`signoff sim` transfer, extracted
+core); its worst point moved from x = 9 to the dip near x = 5.5 below.
+
+**Centring over the corners.** With the feeds mended, ss_hot at 3.0 V still read -1.56 dB near x = 5.5,
+while the positive extreme was +1.03 dB at ff_cold, 3.6 V near x = 8 and the typical curve ran -0.77 to
++0.51 dB. The dip is the cells' law at 125 C (at ss_hot each squarer's output is 1 to 2% under its
+typical value for the same input) and about 0.2 dB from the cells at 3.0 V, where xk1 and xp4c are short
+of saturation at mid span. A flat raise of the output gain would centre the corners but move the mismatch
+samples, whose worst lie high near x = 8.3, by the same amount. The linear term tilts the curve instead:
+j1 is 2% above the least-squares ratio, which lifts x = 5 by about 0.35 dB and x = 8 by 0.15 dB (operating
+points at five corners, schematic, 3% and 5% also run). Transfer on the extracted core, every corner and
+supply: worst -1.26 dB (ss_hot, 3.0 V) and +1.14 dB (ff_cold, 3.6 V), typical -0.43 to +0.63 dB. The trim
+target follows the design's own error at x = 4.4 at tt and mid-code, now -0.08 dB (it was -0.42), so that
+typical still selects mid-code. The stretch row over x from 3.24 grew (tt 1.75 to 2.21 dB), since the lift
+is largest at the low end. The mismatch bench's worst sample went from 1.65 to 1.79 dB (30 samples, whose
+draws also moved with the redrawn cascodes): the samples' worst lie high near x = 8.3, and the tilt lifts
+them by about 0.1 dB. A gain 0.05 to 0.2 dB lower, worked out on the same 30 sweeps, brings the 27 C worst
+to 1.74 to 1.59 dB but the 125 C one from 1.65 to 1.70 to 1.85 dB, and leaves every matching row missed;
+it was not taken, and the corners keep their 0.24 dB of margin.
 
 **Interstage gates slewed after a release.** The power-down clamps hold ua (the gate of the u mirror,
 about 9,600 um^2) and each cell's d2 (the gate of xp2 and xp4) at VDD. After a release only SQa's output
@@ -219,8 +247,21 @@ later, which moved OUT's peak past the return, where biasloss_overshoot starts t
 before the peak, about 10 uA, fell just before it. The sinks are now w=2 l=2 and w=1 l=2, with the same
 w/l, and the row reads 0.10 dB at ss_hot again (ss_hot, ss_cold and ff_cold run). Their switches were
 l=0.5 at first, and their leakage at ff_hot moved the summer bench's x3 ratio at 0.3 uA from 0.05 to
-0.19%; they are l=2 now, and it reads 0.053%. The rise during the drop is listed in signoff/pending
-under biasloss_drop, since no row measures OUT before the reference returns.
+0.19%; they are l=2 now, and it reads 0.053%. The rise during the drop was listed in signoff/pending
+under biasloss_drop, since no row measured OUT before the reference returned.
+
+**The loss sense tripped at the end of a 1 us drop.** The sense's pull-up is a stack of four long PMOS
+gated from VSS, and was about one unit: 1.0 uA at ss_hot, 3.0 V to 2.7 uA at ff_cold, 3.6 V against
+the sink's three units of 2.55 uA, so at ss_hot nb had to fall to 13% before the hold started again,
+which took the whole 1 us drop. With the feeds on pf (above), the chain kept more of its input while the
+bias fell, OUT rose to 13 uA instead of 10 uA before the hold came, and its fall was still under way at
+the return edge: biasloss_overshoot read 5.02 dB at ss_hot. A pf sink of less gate on nb (w=2 l=2) did
+not change it. The pull-up is now twice as wide, so the sense trips at 26 to 70% of nb's units over
+the corners; at ss_hot the hold is up 0.1 us or more before the drop ends. The drop now has a row of its
+own, biasloss_drop: OUT's peak while IREF is away, above its settled value before the drop, at most
+2 dB. The biasloss bench at all five corners (schematic with the extracted core) reads 1.01 to 1.89 dB
+there (tt worst) and 0.12 to 0.79 dB on the arrivals. The wider pull-up adds 1 to 2.7 uA of supply
+current while running, and none in power-down, where nb's sink is off.
 
 **OUT still rising when PD comes.** The trim string settles with a tail of about 0.7 mV over more than
 10 us after a release, so OUT creeps up by a few parts in 1e4 until the next power-down. The entry row
