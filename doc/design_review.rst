@@ -115,7 +115,7 @@ the revised plan, and 26 and 27 from slips planted in copies of the schematic.
    * - 12
      - At ss_hot, 3.0 V and x = 9 the squarer input nodes sit near 2.4 V and the feeds, xp4c and xk1 are in triode: -0.86 dB at 3.0 V against +0.06 dB at 3.6 V.
      - serious
-     - Not fixed. Three cell changes that restore saturation cost more at 125 C than they save (see the design notes, Headroom at ss_hot and 3.0 V). error_corners misses there only.
+     - In part. The scaler's feeds now have a cascode gate of their own and stay within 0.15% of their 3.6 V values; xp4c and xk1 inside the cells are still short of saturation, about 0.2 dB at mid span, since three cell changes that restore it cost more at 125 C than they save. The linear term's 2% centring takes up the rest, and error_corners is met (design notes, Feeds stopped at pc plus a threshold; Centring over the corners).
      - error_corners at both supplies; headroom bench at ss_hot and ss_cold
    * - 13
      - ff at -40 C gives +4.25 dB at x = 4.4.

@@ -18,7 +18,7 @@ RAMP_SECONDS = 5e-3
 RAMP_POINTS = 5001
 TRIM_X = 4.4
 # the transistors' control bandwidth at x = 6, bandwidth row of the sign-off run at tt
-CONTROL_BANDWIDTH = 174e3
+CONTROL_BANDWIDTH = 173e3
 
 # random mirror and copy ratios, sigma, from the matching record (make matching, tt, 30 samples)
 RATIO_SIGMA = {"ratio_a": 0.0018, "ratio_2": 0.0032, "ratio_1": 0.0039, "interstage": 0.0024,

@@ -36,34 +36,35 @@ schematic. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0
 
 | row | specification | result | where | status |
 |---|---|---|---|---|
-| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.74 dB | tt | met |
-| error at every corner and supply, typical code | within 1.5 dB | 1.70 dB | ss_hot, 3.0 V | not met |
-| error after one-point trim, 30 mismatch samples | within 1.5 dB | 1.65 dB | tt, sample 6 | not met |
-| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.83 us | ss_hot, 3.6 V | met |
-| wake-up overshoot, x = 6 | under 2 dB | 1.84 dB | ff_cold, 3.0 V | met |
+| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.61 dB | tt | met |
+| error at every corner and supply, typical code | within 1.5 dB | 1.26 dB | ss_hot, 3.0 V | met |
+| error after one-point trim, 30 mismatch samples | within 1.5 dB | 1.79 dB | tt, sample 8 | not met |
+| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.80 us | ss_hot, 3.6 V | met |
+| wake-up overshoot, x = 6 | under 2 dB | 1.89 dB | ff_cold, 3.0 V | met |
 | power-down supply current | 1 uA or less | 0.031 uA | ff_hot | met |
-| supply current at x = 9 | 0.8 mA or less | 0.732 mA | tt | met |
-| start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 4.12 us | ss_cold | met |
-| overshoot on small ICTL steps (stability) | 10% or less | 3.3% | ff_hot | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.009 dB | ss_cold | met |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | not met |
-| control bandwidth at x = 6 (stretch) | 500 kHz or more | 174 kHz | tt | not met |
+| supply current at x = 9 | 0.8 mA or less | 0.741 mA | tt | met |
+| start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 4.10 us | ss_cold | met |
+| overshoot on small ICTL steps (stability) | 10% or less | 3.4% | ff_hot | met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.011 dB | ss_hot | met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.54 dB | ff_hot, 3.0 V | not met |
+| control bandwidth at x = 6 (stretch) | 500 kHz or more | 173 kHz | tt | not met |
 | drawn core's square law, each squarer (core configuration) | within 2% | 1.11% | ff_hot | met |
 
 The project's own rows:
 
 | row | limit | result | status |
 |---|---|---|---|
-| mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.51 and 2.12 dB | not met |
-| trim code range and spread | 1 to 62, sigma 8 codes | 15 to 49, sigma 8.99 | range met, spread not met |
-| largest step between neighbouring codes | 2 LSB | 1.06 LSB | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.28 us, 0.86 dB | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | 12.41 us at ss_hot, 3.6 V; 3.32 dB at ff_cold, 3.0 V | not met |
+| mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.65 and 2.23 dB | not met |
+| trim code range and spread | 1 to 62, sigma 8 codes | 21 to 55, sigma 9.21 | range met, spread not met |
+| largest step between neighbouring codes | 2 LSB | 1.07 LSB | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.27 us, 0.84 dB | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.58 us at ss_hot, 3.6 V; 3.90 dB at ff_cold, 3.0 V | not met |
 | settled current against the held value, x = 6 | within 0.2 dB | 0.014 dB | met |
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | not met |
-| bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.77 dB, 1.83 V | met |
-| model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.54 dB at ss_hot, 3.0 V | not met |
-| model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.011 dB at ss_hot | met |
+| bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.79 dB, 1.86 V | met |
+| bias loss: OUT while IREF is away, x = 6 | 2 dB | 1.89 dB at tt | met |
+| model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.095 dB at ss_hot, 3.0 V | met |
+| model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.012 dB at ss_hot | met |
 
 The drawn core is 717 by 968 um (0.69 mm^2 in its bounding box, 0.11 mm^2 of gate), with 50 pF of
 wiring capacitance extracted; it passes Magic's DRC and the kit's KLayout deck, and matches its
@@ -124,19 +125,19 @@ prints `signoff/pending` first.
 | benches/schematic.toml | models | design benches on the schematic, for the make targets below; no row is judged |
 | benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 47 minutes on 8 cores for commit 8a47f21, the
-design of this commit (2806 s: the sign-off rows 2346 s, most of it the 30 mismatch samples and the
-wake-up runs, the two circuit faults 306 s, the core configuration about 4 min), against the 30 minutes
-aimed at. It ends SIGNOFF OPEN for gainlaw, every failure on the pending list and both circuit faults
-caught, and SIGNOFF PASS for the core, with its layout fault caught.
+A whole `.ci/run` on a clean clone with an empty HOME took 53 minutes on 8 cores for commit ed3b7ea, the
+design of this commit (3158 s, while another 19-minute job shared the machine; the sign-off rows 2688 s,
+most of it the 30 mismatch samples and the wake-up runs, the two circuit faults 319 s), against the 30
+minutes aimed at. It ends SIGNOFF OPEN for gainlaw, 20 of 28 rows met and every failure on the pending
+list, both circuit faults caught, and SIGNOFF PASS for the core, with its layout fault caught.
 
 `signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of commit
 d50e32e, before the precharge stops on the summing mirrors: SIGNOFF FAIL. Under --release an open row
 fails, and the twelve rows then in `signoff/pending` stood open: error_corners, error_mismatch,
 error_mismatch_hot, error_mismatch_cold, trim_sigma, wakeup_time, the x = 4.4 wake-up rows
 (wakeup_time_x44, wakeup_overshoot_x44, wakeup_settled_ends), pd_entry, pd_entry_ends and model_ratios.
-Its lock, faults (both circuit faults caught) and every other check passed. Since then wakeup_time and
-wakeup_settled_ends are met; it was not run again, and the rows that stand open are those of
+Its lock, faults (both circuit faults caught) and every other check passed. Since then error_corners,
+wakeup_time, wakeup_settled_ends and model_ratios are met; it was not run again, and the rows that stand open are those of
 `signoff/pending`, each with its figure and cause. None of them has out_of_reach in the lock, which only
 the lock's owner sets, so no release can be cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
 
@@ -150,8 +151,8 @@ summer, the summer's precharge stops, trimdac and outstage) at the five corners 
 doc/block_benches.md. `make matching` runs the matching decomposition over 30 samples and writes
 doc/matching.md. `make crossings` runs each block's shortest bench at the crossings and writes
 doc/crossings.md. These take longer than CI allows and are run by hand; their records are committed. The
-crossings record was run before the precharge stops on the summing mirrors and the wider precharge-phase
-threshold, and has not been run again.
+crossings record was run before the precharge stops on the summing mirrors, the wider precharge-phase
+threshold, the feeds' own cascode gate and the stronger bias-loss pull-up, and has not been run again.
 
 The model (gainlaw/model.py) composes the law from block runs of the same corner: the scaler's copies,
 each squarer's law over its input range, the summer's gains, the trim DAC's step, the output gain, the

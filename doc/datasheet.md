@@ -16,9 +16,10 @@ the extracted core or the model. "Sign-off run" means `signoff run signoff/gainl
 as committed, run by `.ci/run` on a clean clone, with the core extracted from its layout (capacitance
 only) and the other blocks as schematic. The transistor figures are from ngspice 45 with the SKY130
 models under `$PDK_ROOT`. `make datasheet` drew the transfer, mismatch and wake-up plots from the
-clean-clone run of commit 8a47f21, the design as committed. The mismatch rows moved by up to 0.24 dB
-against the run before it with no change in the matched devices, since the mismatch samples are drawn
-per device and the summer gained devices; 30 samples resolve them to about 0.2 dB.
+clean-clone run of commit ed3b7ea, the design as committed. The mismatch rows moved against the run
+before it (27 °C worst from 1.65 to 1.79 dB): the linear term's centring lifts the samples' high end by
+about 0.1 dB, and the samples are drawn per device, so the redrawn scaler cascodes moved them too; 30
+samples resolve them to about 0.2 dB.
 
 ## How it works
 
@@ -78,11 +79,13 @@ low at the fast ones. The transfer and wake-up rows also run at 3.0 and 3.6 V at
 
 ![transfer at every corner](transfer_corners.png)
 
-The error against 100 uA e^(x − 9) at tt is −0.74 to +0.50 dB over the 40 dB span with the trim at
-mid-code (sign-off run, extracted core). Its shape is the polynomial's own (−0.65 dB at x = 4.79,
-+0.37 dB at x = 7.44) raised by the output gain, which centres it. The corner spread comes mostly from
-the square-law factor of the cells at 125 °C and, at ss_hot and 3.0 V, from the scaler and summer
-copies that lose saturation at x = 9.
+The error against 100 uA e^(x − 9) at tt is −0.40 to +0.61 dB over the 40 dB span with the trim at
+mid-code (sign-off run, extracted core; −0.43 dB at 3.0 V, +0.63 dB at 3.6 V). Its shape is the
+polynomial's own raised by the output gain and tilted by the linear term, which is 2% above the
+least-squares one. Over every corner and supply it runs from −1.26 dB (ss_hot, 3.0 V, near x = 5.6) to
++1.14 dB (ff_cold, 3.6 V, near x = 8). The spread comes mostly from the square-law factor of the cells,
+which at 125 °C leaves each squarer's output 1 to 2% under its typical value, and, at ss_hot and 3.0 V,
+about 0.2 dB from cascode-gate sources inside the cells that are short of saturation at mid span.
 
 ![transfer at tt](transfer_tt.png)
 
@@ -91,9 +94,10 @@ copies that lose saturation at x = 9.
 The trim adds or removes a current of 8 nA per code at SQo's output, over −261 to +253 nA (block bench
 trimdac at tt, schematic), which moves Iout most at the low end of the span. The receiver trims once,
 at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the code until Iout is nearest 1.00 uA · 10^(−0.08/20),
-the design's own error there at mid-code (transfer bench at tt, extracted core), and stores the code. Over 30 mismatch samples the chosen code ran from
-15 to 49 with a sigma of 8.99 codes (sign-off run, mismatch bench), so the full range 0 to 63 is
-needed in production. The largest step between neighbouring codes was 1.06 LSB.
+the design's own error there at mid-code (transfer bench at tt, extracted core), and stores the code.
+Over 30 mismatch samples the chosen code ran from 21 to 55 with a sigma of 9.21 codes (sign-off run,
+mismatch bench), so the full range 0 to 63 is needed in production. The largest step between
+neighbouring codes was 1.07 LSB.
 
 The DAC's step follows SQo's offset over temperature only in part: it is about 3% short of it at
 125 °C and 6% over at −40 °C (block bench trimdac), which the hot and cold mismatch rows include.
@@ -103,17 +107,19 @@ The DAC's step follows SQo's offset over temperature only in part: it is about 3
 PD high cuts every branch and clamps the internal gates; OUT falls to leakage. PD low releases the
 bias first, then the chain with a precharge of the interstage gates, and OUT last, after a hold timed
 by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
-hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB.
+hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB. The loss
+sense trips when the bias has fallen to 26 to 70% of its value over the corners; until then OUT rises
+by up to 1.89 dB (biasloss bench, tt, a 1 us drop at x = 6).
 
-At x = 6 OUT is within 1 dB of its final value 6.9 to 9.8 us after PD falls, with at most 1.84 dB of
+At x = 6 OUT is within 1 dB of its final value 6.8 to 9.8 us after PD falls, with at most 1.89 dB of
 overshoot (wakeup bench at every corner, 3.0 and 3.6 V, extracted core); the slowest release is at
 ss_hot and 3.6 V, where the hold is longest, and the largest overshoot at ff_cold and 3.0 V after a 1 us
 pulse. x = 9 takes at most 9.3 us. During the hold the gates of the two summing mirrors are pulled down
 until a replica of each mirror's unit stops the sink above its x = 4.4 level, and the squarers' own
 currents take them the rest of the way. At x = 4.4, where SQo's result is under 0.5% of its
-subtraction, OUT takes 8.6 to 12.4 us and overshoots up to 3.3 dB after a 1 us pulse at 3.0 V; it
-settles to within 0.8% of its held value at every corner. A receiver that starts its burst at the low
-end of the gain law should release PD about 12.5 us before it needs the output.
+subtraction, OUT takes 8.4 to 11.6 us and overshoots up to 3.9 dB after a 1 us pulse at 3.0 V; it
+settles to within 0.5% of its held value at every corner. A receiver that starts its burst at the low
+end of the gain law should release PD about 12 us before it needs the output.
 
 ![wake-up at x = 6](wakeup_corners.png)
 
@@ -124,41 +130,44 @@ sign-off run of this commit unless it says otherwise.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
-| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.74 dB | tt | extracted core | met |
-| error at every corner and supply | within 1.5 dB | 1.70 dB | ss_hot, 3.0 V, x = 9 | extracted core | not met |
-| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.65 dB | tt | extracted core | not met |
-| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.51 dB | tt | extracted core | not met |
-| the same at −40 °C with the 27 °C code | within 1.5 dB | 2.12 dB | tt | extracted core | not met |
-| trim code range | 1 to 62 | 15 to 49 | tt, 30 samples | extracted core | met |
-| trim code sigma | 8 codes | 8.99 codes | tt, 30 samples | extracted core | not met |
-| largest step between codes | 2 LSB | 1.06 LSB | tt, 30 samples | extracted core | met |
-| wake-up to within 1 dB, x = 6 | 10 us | 9.83 us | ss_hot, 3.6 V | extracted core | met |
-| wake-up overshoot, x = 6 | 2 dB | 1.84 dB | ff_cold, 3.0 V | extracted core | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.28 us, 0.86 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | 12.41 us, 3.32 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | not met |
+| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.61 dB | tt | extracted core | met |
+| error at every corner and supply | within 1.5 dB | 1.26 dB | ss_hot, 3.0 V, x = 5.6 | extracted core | met |
+| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.79 dB | tt | extracted core | not met |
+| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.65 dB | tt | extracted core | not met |
+| the same at −40 °C with the 27 °C code | within 1.5 dB | 2.23 dB | tt | extracted core | not met |
+| trim code range | 1 to 62 | 21 to 55 | tt, 30 samples | extracted core | met |
+| trim code sigma | 8 codes | 9.21 codes | tt, 30 samples | extracted core | not met |
+| largest step between codes | 2 LSB | 1.07 LSB | tt, 30 samples | extracted core | met |
+| wake-up to within 1 dB, x = 6 | 10 us | 9.80 us | ss_hot, 3.6 V | extracted core | met |
+| wake-up overshoot, x = 6 | 2 dB | 1.89 dB | ff_cold, 3.0 V | extracted core | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.27 us, 0.84 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.58 us, 3.90 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | not met |
 | settled current after release, x = 6 | within 0.2 dB | 0.014 dB | tt, 3.6 V | extracted core | met |
-| settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.9922 of the held value (0.068 dB) | ss_hot, 3.6 V, x = 4.4 | extracted core | met |
+| settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.9953 of the held value (0.041 dB) | ss_hot, 3.6 V, x = 4.4 | extracted core | met |
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core | not met |
-| the same at x = 4.4 and 9 | 1.0 | 1.0017 | ss_hot, 3.6 V, x = 4.4 | extracted core | not met |
-| bias loss: overshoot | 2 dB | 0.77 dB | | extracted core | met |
-| bias loss: ICTL pin below VDD | 0 V or more | 1.83 V | | extracted core | met |
+| the same at x = 4.4 and 9 | 1.0 | 1.0010 | ss_hot, 3.6 V, x = 4.4 | extracted core | not met |
+| bias loss: overshoot | 2 dB | 0.79 dB | ff_cold | extracted core | met |
+| bias loss: OUT while IREF is away | 2 dB | 1.89 dB | tt | extracted core | met |
+| bias loss: ICTL pin below VDD | 0 V or more | 1.86 V | ss_cold | extracted core | met |
 | power-down supply current | 1 uA | 0.031 uA | ff_hot | extracted core | met |
-| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.732 mA | tt | extracted core | met |
-| start-up after a VDD ramp | 10 us | 4.12 us | ss_cold | extracted core | met |
-| overshoot on small ICTL steps | 10% | 3.3% | ff_hot | extracted core | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.009 dB | ss_cold | model and extracted core | met |
-| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.54 dB | ss_hot, 3.0 V | model from the extracted core | not met |
-| model's term for the summing and output mirrors | within 0.10 dB | 0.011 dB | ss_hot | model from the extracted core | met |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.33 dB | ff_hot, 3.0 V | extracted core | not met |
-| control bandwidth at x = 6 (stretch) | 500 kHz | 174 kHz | tt | extracted core | not met |
+| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.741 mA | tt | extracted core | met |
+| start-up after a VDD ramp | 10 us | 4.10 us | ss_cold | extracted core | met |
+| overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.011 dB | ss_hot | model and extracted core | met |
+| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.095 dB | ss_hot, 3.0 V | model from the extracted core | met |
+| model's term for the summing and output mirrors | within 0.10 dB | 0.012 dB | ss_hot | model from the extracted core | met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.54 dB | ff_hot, 3.0 V | extracted core | not met |
+| control bandwidth at x = 6 (stretch) | 500 kHz | 173 kHz | tt | extracted core | not met |
 | drawn core's square law (core configuration) | within 2% | 1.11% | ff_hot | extracted core | met |
 
 The rows not met are listed with their causes and recorded attempts in the pending list of the
 project (`signoff/pending`). The matching rows miss because the chain's residual sigma peaks at
 0.50 dB against the 0.30 to 0.34 dB that 30 samples within 1.5 dB need; four resizing attempts are
 recorded in the matching record (`make matching`, section Resizing attempts), and the rest would
-need about three times the chain's current. The corner row misses at ss_hot and 3.0 V, where the squarer input nodes near 2.43 V at x = 9 leave the
-feeding copies out of saturation.
+need about three times the chain's current. The corner row is met since the scaler's feeds took a
+cascode gate of their own (their outputs had stopped near 2.1 V at ss_hot and 3.0 V, under the
+squarers' 2.44 V inputs at x = 9) and the linear term was raised 2%, which costs the 27 °C mismatch row
+about 0.1 dB (design notes, centring over the corners).
 
 ![mismatch samples after trim](mismatch_samples.png)
 
@@ -167,13 +176,13 @@ feeding copies out of saturation.
 The matching bench (`make matching`, schematic, 30 samples at tt) splits the residual error after trim
 into its sources: SQa's and SQb's offsets carry three quarters of the variance, the ja copy of Ictl
 and the ×4 mirror most of the rest. The model's translinear estimate of the loops' threshold mismatch
-accounts for 69 to 82% of what the bench measured for SQa, SQb and SQ2 (see Model).
+accounts for 66 to 80% of what the bench measured for SQa, SQb and SQ2 (see Model).
 
 Each block's shortest bench was run once at the crossings that no sign-off corner covers: fast and
 hot at 3.0 V, slow and cold at 3.6 V, and resistors and capacitors at their high corner with fast
 devices and their low corner with slow ones (`make crossings`, schematic, the crossings record). That
-run predates the precharge stops on the summing mirrors and the wider precharge-phase threshold, and was
-not repeated.
+run predates the precharge stops on the summing mirrors, the wider precharge-phase threshold, the feeds'
+own cascode gate and the stronger bias-loss pull-up, and was not repeated.
 
 At the six crossings every block kept its function: the squarer law within 1.64% (ss_hot_rc_low), the
 scaler's copies within 0.13% and the summer's mirrors within 0.065%, the trim DAC's step at 5.2 to
@@ -198,51 +207,52 @@ Least Squares Approach, Sec. 5), the trim's residue of half an LSB, the leakage 
 temperature, and the output noise from .noise.
 
 Against a transfer sweep of the whole macro on the extracted core at the same corner, the model agrees
-within 0.009 dB (row model_agreement, limit 0.25 dB):
+within 0.011 dB (row model_agreement, limit 0.25 dB):
 
 | corner | model against transistors | mirror-ratio term | summing and output mirrors | ×3 and ×2.5 gains | trim step | quartic coefficient | VDD current in power-down | noise at x = 6, 30 to 80 kHz |
 |---|---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 °C | 0.0046 dB | 0.006 dB | 0.007 dB | 2.9990, 2.4992 | 8.20 nA | 0.01410 (-3.8%) | 1.8 nA | 9.05 nA rms |
-| ss_cold, 3.0 V, −40 °C | 0.0089 dB | 0.012 dB | 0.010 dB | 2.9979, 2.4976 | 10.67 nA | 0.01419 (-3.3%) | 1.5 nA | 8.86 nA rms |
-| ss_hot, 3.0 V, 125 °C | 0.0086 dB | 0.535 dB | 0.011 dB | 2.9970, 2.4967 | 6.87 nA | 0.01309 (-10.7%) | 15.7 nA | 9.05 nA rms |
-| ff_hot, 3.6 V, 125 °C | 0.0008 dB | 0.014 dB | 0.004 dB | 2.9997, 2.5001 | 6.07 nA | 0.01380 (-5.9%) | 30.2 nA | 9.12 nA rms |
-| ff_cold, 3.6 V, −40 °C | 0.0017 dB | 0.031 dB | 0.009 dB | 3.0006, 2.5011 | 9.49 nA | 0.01455 (-0.8%) | 1.9 nA | 8.96 nA rms |
+| tt, 3.3 V, 27 °C | 0.0048 dB | 0.009 dB | 0.007 dB | 2.9990, 2.4992 | 8.20 nA | 0.01410 (-3.8%) | 1.8 nA | 9.08 nA rms |
+| ss_cold, 3.0 V, −40 °C | 0.0090 dB | 0.026 dB | 0.010 dB | 2.9979, 2.4976 | 10.67 nA | 0.01418 (-3.3%) | 1.5 nA | 8.89 nA rms |
+| ss_hot, 3.0 V, 125 °C | 0.0106 dB | 0.095 dB | 0.012 dB | 2.9968, 2.4964 | 6.87 nA | 0.01314 (-10.4%) | 16.5 nA | 9.08 nA rms |
+| ff_hot, 3.6 V, 125 °C | 0.0014 dB | 0.012 dB | 0.004 dB | 2.9997, 2.5001 | 6.07 nA | 0.01380 (-5.9%) | 31.2 nA | 9.16 nA rms |
+| ff_cold, 3.6 V, −40 °C | 0.0020 dB | 0.030 dB | 0.009 dB | 3.0006, 2.5011 | 9.49 nA | 0.01455 (-0.8%) | 1.9 nA | 8.99 nA rms |
 
-The agreement and the two ratio terms are from the sign-off run; the other columns are the same model
-bench's printed figures from `signoff sim signoff/gainlaw.toml model --corner C` on the same design.
+Every column is from the model bench, `signoff sim signoff/gainlaw.toml model`, at the five corners on
+the design of this commit; the sign-off run judged the agreement and the two ratio terms.
 
-The polynomial's coefficients as made, evaluated at x = 6.7, miss the least-squares ones by 2.9 to 10.7%
-over the corners, the most in the quartic term at ss_hot, through the squarer laws; the output gain and the transfer rows judge their
-effect. At ss_hot and 3.0 V the ja copy of Ictl is 0.74% short at x = 9, where its feed leaves
-saturation, and the model's mirror-ratio term is 0.54 dB against the plan's 0.10 dB budget; this is the
-same loss as the corner row's.
+The polynomial's coefficients as made, evaluated at x = 6.7, miss the design's ones (the least-squares
+polynomial with its linear term 2% higher) by 2.9 to 10.4% over the corners, the most in the quartic
+term at ss_hot, through the squarer laws; the output gain and the transfer rows judge their effect.
+At ss_hot and 3.0 V the ja copy of Ictl is within 0.15% of its 3.6 V value at x = 9 now that its feed
+has a cascode gate of its own, and the model's mirror-ratio term is 0.095 dB against the plan's
+0.10 dB budget (it was 0.54 dB with the feeds on the shared cascode gate).
 
 With its parameters at eight temperatures from −40 to 125 °C (tt, 3.3 V, `make model`), the model gives
 the law's error over temperature, a 5 ms TGC ramp and the leakage:
 
 | temperature | peak error, x 4.4 to 9 | VDD current in power-down |
 |---|---|---|
-| −40 °C | +0.74 dB at x = 8.00 | 1.67 nA |
-| −15 °C | +0.67 dB at x = 8.05 | 1.69 nA |
-| 0 °C | −0.63 dB at x = 4.99 | 1.71 nA |
-| 27 °C | −0.74 dB at x = 5.02 | 1.78 nA |
-| 55 °C | −0.87 dB at x = 5.07 | 2.04 nA |
-| 85 °C | −1.03 dB at x = 5.15 | 3.32 nA |
-| 105 °C | −1.11 dB at x = 5.28 | 7.00 nA |
-| 125 °C | −1.14 dB at x = 5.50 | 20.48 nA |
+| −40 °C | +0.86 dB at x = 7.91 | 1.71 nA |
+| −15 °C | +0.78 dB at x = 7.95 | 1.73 nA |
+| 0 °C | +0.73 dB at x = 7.98 | 1.75 nA |
+| 27 °C | +0.61 dB at x = 8.04 | 1.83 nA |
+| 55 °C | −0.54 dB at x = 5.17 | 2.09 nA |
+| 85 °C | −0.70 dB at x = 5.24 | 3.42 nA |
+| 105 °C | −0.80 dB at x = 5.35 | 7.24 nA |
+| 125 °C | −0.85 dB at x = 5.57 | 21.37 nA |
 
 ![model over temperature](model_temperature.png)
 
-Along a 5 ms ramp of Ictl from 44 to 90 uA at 27 °C the output follows the exponential within −0.74 to
-+0.50 dB, at a slope of 7.80 to 9.31 dB per unit of x against 8.69 (model, quasi-static; the 174 kHz
+Along a 5 ms ramp of Ictl from 44 to 90 uA at 27 °C the output follows the exponential within −0.40 to
++0.61 dB, at a slope of 7.71 to 9.22 dB per unit of x against 8.69 (model, quasi-static; the 173 kHz
 control bandwidth adds 0.007 dB of lag on this ramp).
 
 ![TGC ramp](model_tgc_ramp.png)
 
 From the loop areas and the kit's 8.2 mV·um, the model puts the squarer loops' share of the mismatch at
-69 to 82% of what the matching bench measured for SQa, SQb and SQ2; the rest comes from each cell's IB
-sources and output copies, which it leaves out. Its residual sigma after the trim, 0.294 dB at x = 6, is
-below the bench's 0.501 dB for that reason. The trim's half-LSB residue alone is 0.18 dB per sigma at
+66 to 80% of what the matching bench measured for SQa, SQb and SQ2; the rest comes from each cell's IB
+sources and output copies, which it leaves out. Its residual sigma after the trim, 0.289 dB at x = 6.03, is
+below the bench's 0.501 dB for that reason. The trim's half-LSB residue alone is 0.17 dB per sigma at
 x = 4.4, since one code moves Iout by about 0.6 dB there. The figures are in the model record, section
 Mismatch.
 
@@ -253,9 +263,9 @@ Output current noise from .noise of the whole macro at tt, 27 °C, with the core
 
 | x | Iout | noise, 30 to 80 kHz | signal to noise |
 |---|---|---|---|
-| 4.4 | 0.95 uA | 7.7 nA rms | 41.8 dB |
-| 6 | 4.77 uA | 9.1 nA rms | 54.4 dB |
-| 9 | 103.9 uA | 51.4 nA rms | 66.1 dB |
+| 4.4 | 1.00 uA | 7.8 nA rms | 42.2 dB |
+| 6 | 4.91 uA | 9.1 nA rms | 54.7 dB |
+| 9 | 104.8 uA | 51.6 nA rms | 66.1 dB |
 
 ![noise density](model_noise.png)
 

@@ -352,8 +352,8 @@ ICTL source has none, so the first noise run failed. The noise deck sets it with
 stepping (about 1 min 45 s under load); itl1 did not shorten it. The model bench takes one point (x = 6)
 in CI and `make model` three (x = 4.4, 6 and 9).
 
-**Mirror-ratio row.** The polynomial's coefficients as made differ from the least-squares ones by 2.9 to
-10.7% over the corners (quartic term, evaluated at x = 6.7), mostly through the squarer laws, which the
+**Mirror-ratio row.** The polynomial's coefficients as made differ from the design's ones (now the
+least-squares ones with the linear term 2% higher) by 2.9 to 10.4% over the corners (quartic term, evaluated at x = 6.7), mostly through the squarer laws, which the
 output gain and trim partly absorb; a limit on them would have been chosen after the fact. The model's
 row is instead its mirror-ratio term against the plan's 0.10 dB budget for mirror ratios at every corner.
 
@@ -362,4 +362,5 @@ fails without it at ss_hot and 3.0 V (0.54 dB, the ja copy of Ictl out of satura
 check refused it: a row that fails on the clean design can catch nothing. The model now also prints the
 term of the summing mirrors and the output gain alone, with the scaler's copies as measured (0.004 to
 0.011 dB over the corners), under the row model_mirrors, and the fault is aimed there. model_ratios
-stays, and stays open at ss_hot.
+stays; since the feeds took their own cascode gate it is met (0.095 dB at ss_hot, 3.0 V), with little
+margin, so the fault stays on model_mirrors.

@@ -13,23 +13,23 @@ transistor sweep of the same run.
 
 | temperature | peak error, x 4.4 to 9 | at x | model against transistors | VDD current in power-down | OUT in power-down |
 |---|---|---|---|---|---|
-| -40 C | +0.74 dB | 8.00 | 0.003 dB | 1.67 nA | 23.3 pA |
-| -15 C | +0.67 dB | 8.05 | 0.004 dB | 1.69 nA | 23.9 pA |
-| 0 C | -0.63 dB | 4.99 | 0.004 dB | 1.71 nA | 24.3 pA |
-| 27 C | -0.74 dB | 5.02 | 0.005 dB | 1.78 nA | 25.0 pA |
-| 55 C | -0.87 dB | 5.07 | 0.005 dB | 2.04 nA | 25.7 pA |
-| 85 C | -1.03 dB | 5.15 | 0.005 dB | 3.32 nA | 28.1 pA |
-| 105 C | -1.11 dB | 5.28 | 0.005 dB | 7.00 nA | 39.8 pA |
-| 125 C | -1.14 dB | 5.50 | 0.004 dB | 20.48 nA | 104.1 pA |
+| -40 C | +0.86 dB | 7.91 | 0.004 dB | 1.71 nA | 23.3 pA |
+| -15 C | +0.78 dB | 7.95 | 0.004 dB | 1.73 nA | 23.9 pA |
+| 0 C | +0.73 dB | 7.98 | 0.004 dB | 1.75 nA | 24.3 pA |
+| 27 C | +0.61 dB | 8.04 | 0.005 dB | 1.83 nA | 25.0 pA |
+| 55 C | -0.54 dB | 5.17 | 0.005 dB | 2.09 nA | 25.7 pA |
+| 85 C | -0.70 dB | 5.24 | 0.006 dB | 3.42 nA | 28.1 pA |
+| 105 C | -0.80 dB | 5.35 | 0.005 dB | 7.24 nA | 39.8 pA |
+| 125 C | -0.85 dB | 5.57 | 0.005 dB | 21.37 nA | 104.1 pA |
 
 ## TGC ramp
 
 Ictl ramps from 44 to 90 uA in 5 ms at 27 C, so the output should rise 40 dB along an exact
-exponential. The model is quasi-static. The control bandwidth of the transistors, 174 kHz at x = 6
-(bandwidth row, sign-off run at tt), delays the output by about 0.91 us, which is 0.00084 of x, or 0.0073 dB, on this ramp.
+exponential. The model is quasi-static. The control bandwidth of the transistors, 173 kHz at x = 6
+(bandwidth row, sign-off run at tt), delays the output by about 0.92 us, which is 0.00085 of x, or 0.0074 dB, on this ramp.
 
-The output's error over the ramp runs from -0.74 to +0.50 dB, and its
-slope from 7.80 to 9.31 dB per unit of x against 8.69 for
+The output's error over the ramp runs from -0.40 to +0.61 dB, and its
+slope from 7.71 to 9.22 dB per unit of x against 8.69 for
 the exact law.
 
 ![TGC ramp](model_tgc_ramp.png)
@@ -43,9 +43,9 @@ is positive.
 
 | x | Iout | noise, 30 to 80 kHz | signal to noise |
 |---|---|---|---|
-| 4.4 | 0.95 uA | 7.724 nA rms | 41.8 dB |
-| 6 | 4.77 uA | 9.054 nA rms | 54.4 dB |
-| 9 | 103.88 uA | 51.443 nA rms | 66.1 dB |
+| 4.4 | 1.00 uA | 7.763 nA rms | 42.2 dB |
+| 6 | 4.91 uA | 9.083 nA rms | 54.7 dB |
+| 9 | 104.79 uA | 51.644 nA rms | 66.1 dB |
 
 ![noise density](model_noise.png)
 
@@ -60,23 +60,23 @@ one-point trim does, and the trim's residue is half an LSB, uniform.
 
 | source, sigma | peak dB per sigma after the trim |
 |---|---|
-| SQa loop, 0.71 mV | 0.177 |
-| SQb loop, 0.58 mV | 0.164 |
-| SQ2 loop, 1.00 mV | 0.068 |
-| SQo loop, 0.90 mV | 0.024 |
-| ratio_a, 0.18% | 0.148 |
+| SQa loop, 0.71 mV | 0.174 |
+| SQb loop, 0.58 mV | 0.160 |
+| SQ2 loop, 1.00 mV | 0.066 |
+| SQo loop, 0.90 mV | 0.023 |
+| ratio_a, 0.18% | 0.147 |
 | ratio_2, 0.32% | 0.058 |
 | ratio_1, 0.39% | 0.033 |
 | interstage, 0.24% | 0.093 |
 | summer_b, 0.28% | 0.054 |
 | summer_2, 0.45% | 0.040 |
-| trim residue, 2.37 nA | 0.181 |
+| trim residue, 2.37 nA | 0.173 |
 
-Together they give a residual sigma of 0.294 dB at its peak, x = 6.00, at 27 C.
+Together they give a residual sigma of 0.289 dB at its peak, x = 6.03, at 27 C.
 
 The matching bench, from each cell's whole offset at zero input, read 0.257, 0.199, 0.100
-dB per sigma for SQa, SQb, SQ2; the loop's threshold term alone gives 69%, 82%, 68% of that.
+dB per sigma for SQa, SQb, SQ2; the loop's threshold term alone gives 68%, 80%, 66% of that.
 The rest is the mismatch of each cell's IB sources and output copies, which this estimate leaves
-out; the bench's own residual sigma peaks at 0.501 dB, above this 0.294 dB.
+out; the bench's own residual sigma peaks at 0.501 dB, above this 0.289 dB.
 
 ![model over temperature](model_temperature.png)
