@@ -54,9 +54,9 @@ xmn1c p1 nc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=29.781 l=2 ad=8.6365 as=8.6365
 
 * the feeds' cascodes have a gate of their own, pf. on the shared pc their outputs stopped near
 * pc plus a threshold, about 2.1 V at ss_hot and 3.0 V, while the squarers' inputs reach 2.44 V
-* at x = 9, and ja ran 0.74 % short there. pf is a diode on two units, w=4 l=4, which sets 1.45
-* to 1.65 V across mirror and cascode over the corners and keeps ja within 0.15 % of its 3.6 V
-* value at x = 9 and 3.0 V. the cascodes are w/l 160 to 480, near weak inversion, so they need
+* at x = 9, and ja ran 0.74 % short there. pf is a w=4 l=4 diode on about two units, which sets
+* 1.44 to 1.64 V across mirror and cascode over the corners and keeps ja within 0.13 % of its
+* 3.6 V value at x = 9 and 3.0 V. the cascodes are w/l 160 to 480, near weak inversion, so they need
 * about 0.1 V. the l=1 bin shows none of the impact-ionisation current of the l=2 one at ff_cold.
 * the sink is short (w=2 l=2) to keep gate off nb, whose fall the bias-loss sense watches.
 xpfs pf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

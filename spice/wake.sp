@@ -47,8 +47,8 @@ xmtl3 tl3 lost tl1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmtl2 ramp hold tl3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias loss, a cascoded sink of three units against a pull-up of about one and a half units at tt.
-* the pull-up is a stack gated from vss, so its current runs from 2 uA (ss_hot, 3.0 V) to 5.4 uA
-* (ff_cold, 3.6 V), and the sense trips when nb's units fall to 26 to 70 % of their value.
+* the pull-up is a stack gated from vss, so its current runs from 2.0 uA (ss_hot, 3.0 V) to 5.35 uA
+* (ff_cold, 3.6 V), and the sense trips when nb's units fall to about 27 to 70 % of their value.
 * a pull-up ten times weaker left the sense node below its threshold through a 1 us drop at ss_hot,
 * and one of half the present width tripped only at the end of that drop, after OUT had risen to
 * 10 to 13 uA from 4.3 uA.

@@ -108,7 +108,7 @@ PD high cuts every branch and clamps the internal gates; OUT falls to leakage. P
 bias first, then the chain with a precharge of the interstage gates, and OUT last, after a hold timed
 by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
 hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB. The loss
-sense trips when the bias has fallen to 26 to 70% of its value over the corners; until then OUT rises
+sense trips when the bias has fallen to about 27 to 70% of its value over the corners; until then OUT rises
 by up to 1.89 dB (biasloss bench, tt, a 1 us drop at x = 6).
 
 At x = 6 OUT is within 1 dB of its final value 6.8 to 9.8 us after PD falls, with at most 1.89 dB of
@@ -223,7 +223,7 @@ the design of this commit; the sign-off run judged the agreement and the two rat
 The polynomial's coefficients as made, evaluated at x = 6.7, miss the design's ones (the least-squares
 polynomial with its linear term 2% higher) by 2.9 to 10.4% over the corners, the most in the quartic
 term at ss_hot, through the squarer laws; the output gain and the transfer rows judge their effect.
-At ss_hot and 3.0 V the ja copy of Ictl is within 0.15% of its 3.6 V value at x = 9 now that its feed
+At ss_hot and 3.0 V the ja copy of Ictl is within 0.13% of its 3.6 V value at x = 9 (operating points, schematic) now that its feed
 has a cascode gate of its own, and the model's mirror-ratio term is 0.095 dB against the plan's
 0.10 dB budget (it was 0.54 dB with the feeds on the shared cascode gate).
 

@@ -60,8 +60,9 @@ pc, so their outputs could rise only to about pc plus a PMOS threshold, 2.1 V at
 the squarers' inputs at 2.44 V; ja ran 0.74% short at x = 9, about -0.45 dB of Iout. An ideal gate swept
 against VDD showed the window in which ja stays within 0.15% of its 3.6 V value at 3.0 V and x = 9: 1.35
 to 1.45 V below VDD at ff_hot and ss_hot, 1.6 V or more at ss_cold, which a diode follows. The feeds'
-cascodes now take a gate of their own, pf, from a w=4 l=4 diode on two units (1.45 to 1.65 V below VDD
-over the corners), and are w/l 160 to 480 so that they need about 0.1 V. Doubling the ja mirror as well
+cascodes now take a gate of their own, pf, from a w=4 l=4 diode on a w=2 l=2 sink of about two units
+(1.44 to 1.64 V below VDD over the corners; ja at 3.0 V within 0.13% of its 3.6 V value at x = 9,
+operating points on the schematic), and are w/l 160 to 480 so that they need about 0.1 V. Doubling the ja mirror as well
 would lower its overdrive further, but doubles the gate charge that pa slews after a release, and was not
 kept. The transfer at ss_hot and 3.0 V went from -1.70 to -1.56 dB (`signoff sim` transfer, extracted
 core); its worst point moved from x = 9 to the dip near x = 5.5 below.
@@ -256,7 +257,7 @@ the sink's three units of 2.55 uA, so at ss_hot nb had to fall to 13% before the
 which took the whole 1 us drop. With the feeds on pf (above), the chain kept more of its input while the
 bias fell, OUT rose to 13 uA instead of 10 uA before the hold came, and its fall was still under way at
 the return edge: biasloss_overshoot read 5.02 dB at ss_hot. A pf sink of less gate on nb (w=2 l=2) did
-not change it. The pull-up is now twice as wide, so the sense trips at 26 to 70% of nb's units over
+not change it. The pull-up is now twice as wide (2.0 to 5.35 uA), so the sense trips at about 27 to 70% of nb's units over
 the corners; at ss_hot the hold is up 0.1 us or more before the drop ends. The drop now has a row of its
 own, biasloss_drop: OUT's peak while IREF is away, above its settled value before the drop, at most
 2 dB. The biasloss bench at all five corners (schematic with the extracted core) reads 1.01 to 1.89 dB
