@@ -7,7 +7,7 @@ DESIGN_CONFIG := benches/schematic.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TRANSFER_RAW := build/signoff/gainlaw.sim.transfer/spec/transfer/tt/transfer.raw
 
-.PHONY: transfer test check layout picture blocks matching crossings model cases datasheet tools clean
+.PHONY: transfer test check layout picture blocks matching crossings model datasheet tools clean
 
 # main job: the typical transfer sweep and its plot
 transfer: $(VENV)/plot.stamp tools layout
@@ -92,10 +92,6 @@ datasheet: $(VENV)/plot.stamp
 	$(VENV)/bin/python -m gainlaw.plot corners $(SIGNOFF_RUN) doc/transfer_corners.png
 	$(VENV)/bin/python -m gainlaw.plot mismatch $(SIGNOFF_RUN) doc/mismatch_samples.png
 	$(VENV)/bin/python -m gainlaw.plot wakeup $(SIGNOFF_RUN) doc/wakeup_corners.png
-
-# raw files that ngspice writes for the reader's tests
-cases:
-	cd tests/cases && ngspice -b rawcases.sp > /dev/null
 
 tools:
 	@for tool in ngspice magic $(SIGNOFF); do \

@@ -1,4 +1,4 @@
-raw cases for the reader, written by ngspice through `make cases`: a known exponential current and a known noise density
+raw cases for the reader, run by the model tests in a temporary folder: a known exponential current and a known noise density
 * the current through vm is 100 uA e^(x-9) raised by exactly 1 dB, for x = v(x) from 4.4 to 9
 vx x 0 dc 4.4
 bout 0 nout i=112.2018454u*exp(v(x)-9)

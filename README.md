@@ -116,7 +116,6 @@ prints `signoff/pending` first.
     make picture     # doc/core_layout.png from the extracted core (needs KLayout)
     make model       # the model's parameters at eight temperatures, then doc/model.md and its plots
     make datasheet   # the datasheet's plots from the last sign-off run in build/signoff/gainlaw
-    make cases       # tests/cases/*.raw, written by ngspice from tests/cases/rawcases.sp
 
 | configuration | kind | what it judges |
 |---|---|---|
