@@ -15,9 +15,11 @@ set filetype=ascii
 * trim search at x = 4.4: one transient steps the trim pins through every code,
 * then the code nearest the design's own error there at tt, mid-code and no
 * mismatch (0.08 dB under the ideal, transfer bench on the extracted core) is
-* kept, so that typical selects mid-code, the code of every corner run. the search needs no monotonic dac. a transient, because an operating
-* point of the macro needs gmin stepping every time (about 20 s) and sits
-* 56 nA of Iout away from the state that the transient settles in.
+* kept, so that typical selects mid-code, the code of every corner run. the
+* search needs no monotonic dac. a transient, because an operating point of
+* the macro needs gmin stepping every time (about 20 s) and sits 56 nA of Iout
+* away from the state that the transient settles in. gainlaw/post.py holds the
+* same target (TRIM_TARGET_DB) to judge the chosen code's miss.
 let target_db = -0.08
 let hold = 8u
 let first = 40u
