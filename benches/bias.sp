@@ -15,8 +15,8 @@ rpdin pdsrc pdin 1k
 vsb vdd vddb 0
 vsw vdd vddw 0
 vss vdd vdds 0
-xbias vddb 0 iref pdr pdrb pb pc nb nc kd bias
-xwake vddw 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nb nc ictl wake
+xbias vddb 0 iref pdr pdrb pb pc nb nc kd nsense bias
+xwake vddw 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
 xscaler vdds 0 ictl pd pdb pb nb nc ja j2 j1 scaler
 vja ja 0 1.6
 vj2 j2 0 1.6
@@ -29,12 +29,12 @@ cpc pc 0 2p
 cnb nb 0 2p
 cnc nc 0 2p
 
-* unit sources, pmos into 1.5 V and vdd - 1.1 V, nmos into 1.5 V and 0.7 V
-xup1 up1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xup2 up pc up1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* unit sources, the cells' pmos unit into 1.5 V and vdd - 1.1 V, nmos into 1.5 V and 0.7 V
+xup1 up1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25.4 l=20 nf=2 ad=7.366 as=7.366 pd=51.38 ps=51.38
+xup2 up pc up1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vup up 0 1.5
-xuq1 uq1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xuq2 uq pc uq1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xuq1 uq1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25.4 l=20 nf=2 ad=7.366 as=7.366 pd=51.38 ps=51.38
+xuq2 uq pc uq1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vuq uq 0 {vdd-1.1}
 xun1 un1 nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xun2 un nc un1 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

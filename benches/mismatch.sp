@@ -5,22 +5,24 @@ umbra-gainlaw mismatch sample, one-point trim at x = 4.4, then the transfer swee
 .include $ROOT/benches/fixture.inc
 vpd npd 0 dc 0
 
-* the ramp adds to ictl_src, x from 3.2 to 9.04 over 40 ms
-iramp_src 0 nctl pwl(0 0 0.1m 0 40.1m 58.4u)
+* the ramp adds to ictl_src, x from 3.2 to 9.04 over 20 ms, as in the transfer bench, whose
+* comment gives the length
+iramp_src 0 nctl pwl(0 0 0.1m 0 0.24041096m 0.41u 4.2130137m 12.01u 19.9630137m 58u 20.1m 58.4u)
 
 .control
 set num_threads=1
 set filetype=ascii
+save i(vmctl) i(vmout)
 
 * trim search at x = 4.4: one transient steps the trim pins through every code,
 * then the code nearest the design's own error there at tt, mid-code and no
-* mismatch (0.08 dB under the ideal, transfer bench on the extracted core) is
+* mismatch (0.15 dB under the ideal, transfer bench on the extracted core) is
 * kept, so that typical selects mid-code, the code of every corner run. the
 * search needs no monotonic dac. a transient, because an operating point of
-* the macro needs gmin stepping every time (about 20 s) and sits 56 nA of Iout
+* the macro needs gmin stepping every time (about 5 s) and sits 56 nA of Iout
 * away from the state that the transient settles in. gainlaw/post.py holds the
 * same target (TRIM_TARGET_DB) to judge the chosen code's miss.
-let target_db = -0.08
+let target_db = -0.15
 let hold = 8u
 let first = 40u
 let edge = 0.1u
@@ -108,21 +110,21 @@ let level = vdd_now * (floor(best/32) - 2*floor(best/64))
 alter @vtrim5[pwl] = [ 0 $&level 1 $&level ]
 alter vtrim5 dc = $&level
 
-alter @iramp_src[pwl] = [ 0 0 0.1m 0 40.1m 58.4u ]
+alter @iramp_src[pwl] = [ 0 0 0.1m 0 0.24041096m 0.41u 4.2130137m 12.01u 19.9630137m 58u 20.1m 58.4u ]
 alter ictl_src dc = 32u
-tran 4u 40.1m 0 20u
+tran 10u 20.1m 0 50u
 let ictl = i(vmctl)
 let iout = i(vmout)
 write mismatch.raw ictl iout
 
 * the 27 C code held at both ends of the temperature range
 option temp=125
-tran 4u 40.1m 0 20u
+tran 10u 20.1m 0 50u
 let ictl = i(vmctl)
 let iout = i(vmout)
 write mismatch_hot.raw ictl iout
 option temp=-40
-tran 4u 40.1m 0 20u
+tran 10u 20.1m 0 50u
 let ictl = i(vmctl)
 let iout = i(vmout)
 write mismatch_cold.raw ictl iout

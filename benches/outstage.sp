@@ -62,8 +62,8 @@ let in_drop_lo_v = vsup - vinlo
 let in_drop_hi_v = vsup - vinhi
 print out_overshoot_pct hold_leak_na release_us in_drop_lo_v in_drop_hi_v
 dc iin 0.1u 12.5u 0.05u
-* the output diode is 40/37.88 of a unit, so the design gain is 8.4477
-let gerr = abs(i(vmout)/i(vmin)/8.4477 - 1)
+* the output diode is 38.26/40 of a unit, so the design gain is 8.3638
+let gerr = abs(i(vmout)/i(vmin)/8.3638 - 1)
 meas dc gmax max gerr
 let gain_err_pct = 100*gmax
 print gain_err_pct

@@ -11,7 +11,7 @@ cctl ictl 0 1p
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-xbias vdd 0 iref pd pdb pb pc nb nc kd bias
+xbias vdd 0 iref pd pdb pb pc nb nc kd nsense bias
 xdut vdd 0 ictl pd pdb pb nb nc ja j2 j1 scaler
 vkd kd 0 1.75
 

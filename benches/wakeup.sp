@@ -16,12 +16,14 @@ set num_threads=1
 set filetype=ascii
 alterparam long = 0
 reset
+save i(vmout) i(vmctl)
 tran 10n 3u 0 20n
 let iout = i(vmout)
 let ictl = i(vmctl)
 write wakeup_ref.raw iout ictl
 alterparam long = 1
 reset
+save i(vmout) v(npd)
 tran 10n 92.2u 0 20n
 let iout = i(vmout)
 let pd = v(npd)

@@ -6,7 +6,8 @@ corners, budgets and start-up cases. Each row is a failing case that the review
 showed for the first plan, the fix carried into the design, and the bench or
 run that now covers it. A second review added the rows marked R2. Rows 10 to 19
 came from a review of the first whole-macro schematic, 20 to 25 from a review of
-the revised plan, and 26 and 27 from slips planted in copies of the schematic.
+the revised plan, 26 and 27 from slips planted in copies of the schematic, and
+28 to 31 from a review of the closed schematic with the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +193,43 @@ the revised plan, and 26 and 27 from slips planted in copies of the schematic.
      - minor
      - The startup bench also starts from the zero state and at a 100 us ramp.
      - startup
+   * - 28
+     - The worst mismatch sample (1.79 dB) carried a flat gain error from x = 6.5 to 9.
+       The bias master (IREF diode, pb master and pb diode at L = 8 um) gave every IB
+       a common error of about 0.70% sigma, and Iout goes as IB^-7 at the top of the
+       span, which the one-point trim at x = 4.4 does not see.
+     - serious
+     - Reference diode and pb master in stacks of three 20 um units, pb diode of
+       twelve units of the cells' own IB source, on a gate of their own (nm). The
+       bias_master bench reads 0.14% of IB (30 samples, tt, schematic), and the
+       matching bench's common IB term fell from 0.64% to 0.14%. The worst of 30
+       samples after the trim is 0.98 dB (sign-off run, core extracted).
+     - error_mismatch (lock); bias_master and matching benches (matching record,
+       attempt 5)
+   * - 29
+     - Each cell's error that grows with its input (M4 against M4c where M2 runs near
+       0.1 IB) was not read by the zero-input offsets, so the record's sources
+       explained 0.37 of the 0.50 dB measured.
+     - serious
+     - The matching bench reads every cell's error at its input of x = 8.8 against
+       J^2 / (8 IB) with the sample's own IB, the common IB, each cell's own IB and
+       the output gain, and predicts every sample from its own readings. The sources
+       taken together are 100 to 107% of the measured sigma over x = 5 to 9. No resize
+       of M4 and M4c was made.
+     - matching bench (make matching), matching record
+   * - 30
+     - The trim covered +-256 nA against SQo's offset sigma of 87 nA (+-2.9 sigma), and
+       the chosen codes spread with a sigma of 9.21 codes.
+     - serious
+     - The string current is 0.32 of the pb unit, so the step is 12.1 nA and the DAC
+       spans -387 to +376 nA (trimdac bench, tt, schematic), +-4.4 sigma. The step at
+       x = 4.4 is printed in dB (trim_step_db), 0.78 to 0.91 dB in the sign-off run, so the
+       residue at the trim point reaches about half of that.
+     - trim_sigma, trim_range, trim_step (project rows)
+   * - 31
+     - A clean-clone .ci/run took 47 to 53 minutes against the 30 aimed at.
+     - minor
+     - The transfer and mismatch ramps are 20 ms with 50 us steps, within 0.0088 dB of
+       static points at tt, ss_cold and ss_hot, and the sign-off configuration no
+       longer sets itl2, which tripled every gmin-stepping fallback.
+     - CI time recorded in the README

@@ -21,8 +21,8 @@ TRIM_X = 4.4
 CONTROL_BANDWIDTH = 173e3
 
 # random mirror and copy ratios, sigma, from the matching record (make matching, tt, 30 samples)
-RATIO_SIGMA = {"ratio_a": 0.0018, "ratio_2": 0.0032, "ratio_1": 0.0039, "interstage": 0.0024,
-               "summer_b": 0.0028, "summer_2": 0.0045}
+RATIO_SIGMA = {"ratio_a": 0.0016, "ratio_2": 0.0025, "ratio_1": 0.0027, "interstage": 0.0017,
+               "summer_b": 0.0019, "summer_2": 0.0035}
 
 # translinear loops: four nfet_g5v0d10v5 of W = 6.7 n um and L = 20 um, n bias units each, at the
 # plan's overdrive; SQo's replica loop adds its own four devices
@@ -32,9 +32,31 @@ LOOP_COUNT = {"a": 1, "b": 1, "2": 1, "o": 2}
 
 
 # SQa, SQb and SQ2 offsets in dB per sigma after the trim, and the measured residual sigma at its peak,
-# from the matching record (make matching, tt, 30 samples, attempt 4)
-MATCHING_BENCH_DB = {"SQa": 0.257, "SQb": 0.199, "SQ2": 0.100}
-MATCHING_BENCH_SIGMA = 0.501
+# from the matching record (make matching, tt, 30 samples, attempt 5)
+MATCHING_BENCH_DB = {"SQa": 0.262, "SQb": 0.249, "SQ2": 0.114}
+MATCHING_BENCH_SIGMA = 0.367
+
+# each source's sigma as the matching bench reads it (make matching, tt, 30 samples), the x of the
+# bench's peak, and there its sum of sources and its sources taken sample by sample. the model's own
+# sensitivities carry them to Iout
+TOP_X = 8.8
+BENCH_OFFSET_NA = {"a": 45.9, "b": 68.0, "2": 37.1, "o": 95.0}
+BENCH_GROWING_NA = {"a": 34.0, "b": 32.6, "2": 20.2, "o": 32.7}
+BENCH_OWN_BIAS = {"a": 0.0010, "b": 0.0009, "2": 0.0012, "o": 0.0008}
+BENCH_RATIO_SIGMA = dict(RATIO_SIGMA, gain=0.0094)
+BENCH_COMMON_BIAS = 0.0014
+BENCH_MEASURED_X = 6.05
+BENCH_SUM_SIGMA = 0.446
+BENCH_TOGETHER_SIGMA = 0.371
+
+BENCH_SOURCES = {f"SQ{cell} offset, {size:.1f} nA": {"offset_" + cell: size * 1e-9}
+                 for cell, size in BENCH_OFFSET_NA.items()}
+BENCH_SOURCES.update({f"SQ{cell} error growing with its input, {size:.1f} nA": {"grow_" + cell: size * 1e-9}
+                      for cell, size in BENCH_GROWING_NA.items()})
+BENCH_SOURCES[f"common IB, {BENCH_COMMON_BIAS * 100:.2f}%"] = {"bias_common": BENCH_COMMON_BIAS}
+BENCH_SOURCES.update({f"SQ{cell}'s own IB, {size * 100:.2f}%": {"bias_" + cell: size}
+                      for cell, size in BENCH_OWN_BIAS.items()})
+BENCH_SOURCES.update({f"{name}, {size * 100:.2f}%": {name: size} for name, size in BENCH_RATIO_SIGMA.items()})
 
 
 def row_value(rows, prefix):
@@ -46,22 +68,68 @@ def loop_sigma(cell):
 
 
 def perturbed_output(x, p, errors, trim_current=0.0):
-    """Iout with relative ratio errors and loop threshold errors (V) applied, and a trim current added."""
+    """Iout with errors applied, and a trim current added.
+
+    Relative errors: the ratios, the output gain ("gain"), every IB together ("bias_common") and a
+    cell's own IB ("bias_a" and so on).
+    Loop threshold errors in V ("delta_*"), offsets at a cell's output in A ("offset_*"), and errors
+    that grow in proportion to a cell's input, in A at its input of x = 8.8 ("grow_*").
+    """
     laws, constants = p.laws, p.constants
     ictl = x * model.CONTROL_UNIT
     ja = laws["ratio_a"](x) * ictl * (1 + errors.get("ratio_a", 0))
     j2 = laws["ratio_2"](x) * ictl * (1 + errors.get("ratio_2", 0))
     j1 = laws["ratio_1"](x) * ictl * (1 + errors.get("ratio_1", 0))
+    top = nominal_inputs(TOP_X, p)
 
-    u = model.squarer_with_offset(ja, "a", errors.get("delta_a", 0), LOOP_OVERDRIVE)
+    def cell(current, name):
+        # j^2 / (8 ib (1 + e)) is the square of j / sqrt(1 + e)
+        scale = 1 / math.sqrt((1 + errors.get("bias_common", 0)) * (1 + errors.get("bias_" + name, 0)))
+        return (model.squarer_with_offset(current * scale, name, errors.get("delta_" + name, 0), LOOP_OVERDRIVE)
+                + errors.get("offset_" + name, 0) + errors.get("grow_" + name, 0) * current / top[name])
+
+    u = cell(ja, "a")
     jb = model.INTERSTAGE_GAIN * u * (1 + errors.get("interstage", 0))
-    ob = laws["law_b"](ja) * model.squarer_with_offset(jb, "b", errors.get("delta_b", 0), LOOP_OVERDRIVE)
-    o2 = laws["law_2"](j2) * model.squarer_with_offset(j2, "2", errors.get("delta_2", 0), LOOP_OVERDRIVE)
+    ob = laws["law_b"](ja) * cell(jb, "b")
+    o2 = laws["law_2"](j2) * cell(j2, "2")
     jo = (constants["summer_b"] * (1 + errors.get("summer_b", 0)) * ob
           - constants["summer_2"] * (1 + errors.get("summer_2", 0)) * o2 + j1 + laws["kd"](x))
 
-    oo = laws["law_o"](jo) * model.squarer_with_offset(jo, "o", errors.get("delta_o", 0), LOOP_OVERDRIVE)
-    return laws["gain"](x) * (oo + laws["trim_mid"](x) + trim_current)
+    oo = laws["law_o"](jo) * cell(jo, "o")
+    return laws["gain"](x) * (1 + errors.get("gain", 0)) * (oo + laws["trim_mid"](x) + trim_current)
+
+
+def nominal_inputs(x, p):
+    """Each cell's input current without mismatch at x."""
+    laws, constants = p.laws, p.constants
+    ictl = x * model.CONTROL_UNIT
+    ja = laws["ratio_a"](x) * ictl
+    j2 = laws["ratio_2"](x) * ictl
+    jb = model.INTERSTAGE_GAIN * model.square(ja, "a")
+    ob = laws["law_b"](ja) * model.square(jb, "b")
+    o2 = laws["law_2"](j2) * model.square(j2, "2")
+    jo = constants["summer_b"] * ob - constants["summer_2"] * o2 + laws["ratio_1"](x) * ictl + laws["kd"](x)
+    return {"a": ja, "b": jb, "2": j2, "o": jo}
+
+
+def trimmed_change(p, errors, nominal):
+    """dB against the nominal output over FINE_X after a one-point trim at x = 4.4."""
+    shifted = perturbed_output(TRIM_X, p, errors)
+    trim_current = (perturbed_output(TRIM_X, p, {}) - shifted) / p.laws["gain"](TRIM_X)
+    return 20 * np.log10(perturbed_output(FINE_X, p, errors, trim_current) / nominal)
+
+
+def bench_mismatch(p):
+    """The matching bench's source sigmas through the model: dB per sigma at the bench's peak, and the sum."""
+    nominal = perturbed_output(FINE_X, p, {})
+    point = int(np.argmin(np.abs(FINE_X - BENCH_MEASURED_X)))
+    rows = []
+    total = np.zeros_like(FINE_X)
+    for label, errors in BENCH_SOURCES.items():
+        change = trimmed_change(p, errors, nominal)
+        rows.append((label, float(change[point])))
+        total += change ** 2
+    return rows, float(np.sqrt(total[point])), float(np.max(np.sqrt(total))), float(FINE_X[np.argmax(total)])
 
 
 def mismatch(p):
@@ -245,6 +313,24 @@ def report(runs, folder):
                     for cell in ('a', 'b', '2')) + " of that.",
         "The rest is the mismatch of each cell's IB sources and output copies, which this estimate leaves",
         f"out; the bench's own residual sigma peaks at {MATCHING_BENCH_SIGMA:.3f} dB, above this {sigma:.3f} dB.",
+        "",
+    ]
+    bench_rows, at_bench, bench_peak, bench_x = bench_mismatch(typical)
+    lines += [
+        "The same model carries the matching bench's own source sigmas (each cell's whole offset, the",
+        "errors that grow with a cell's input, the common error of every IB from the bias master, the",
+        "ratios and the output gain) to Iout through its own sensitivities:",
+        "",
+        f"| source, sigma from the matching bench | dB per sigma at x = {BENCH_MEASURED_X:g} after the trim |",
+        "|---|---|",
+    ]
+    lines += [f"| {label} | {value:+.3f} |" for label, value in bench_rows]
+    lines += [
+        "",
+        f"They add in power to {at_bench:.3f} dB at x = {BENCH_MEASURED_X:g} (peak {bench_peak:.3f} dB at x = "
+        f"{bench_x:.2f}), against {BENCH_SUM_SIGMA:.3f} dB for the bench's own sum of the same sources there. The",
+        f"bench measures {MATCHING_BENCH_SIGMA:.3f} dB over its 30 samples, whose draws of the sources are not quite",
+        f"independent: taken sample by sample, the sources give {BENCH_TOGETHER_SIGMA:.3f} dB (Matching record).",
         "",
         "![model over temperature](model_temperature.png)",
         "",

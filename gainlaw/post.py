@@ -4,6 +4,7 @@ Run as `python3 -m gainlaw.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR
 A missing, garbled or truncated raw file ends with exit status 1 and no figure.
 """
 
+import math
 import os
 import sys
 
@@ -36,7 +37,7 @@ def transfer(folder):
 
 
 TRIM_CODES = 64
-TRIM_TARGET_DB = -0.08
+TRIM_TARGET_DB = -0.15
 TRIM_X = 4.4
 TRIM_FLOOR = 0.5
 TRIM_MIN_CODES = 8
@@ -53,7 +54,8 @@ def error_at(x_values, errors, x):
 
 
 def trim_sweep(path):
-    """Largest step between neighbouring codes in LSB, and the chosen code's miss of the target in dB.
+    """Largest step between neighbouring codes in LSB, the chosen code's miss of the target in dB,
+    and the mean step in dB of the chosen code's Iout.
 
     Steps count only where both codes keep Iout above half the ideal at x = 4.4, because
     high codes take SQo's whole output and flatten against zero.
@@ -75,7 +77,11 @@ def trim_sweep(path):
     errors = measure.db_error([current / CONTROL_UNIT for current in control],
                               [max(current, 1e-15) for current in output])
     misses = [error - TRIM_TARGET_DB for error in errors]
-    return max(steps) / lsb, min(misses, key=abs)
+    chosen = min(range(TRIM_CODES), key=lambda code: abs(misses[code]))
+    if chosen not in valid:
+        raise measure.MeasureError(f"{path}: the chosen code {chosen} leaves Iout under {floor:g} A")
+    step_db = 20 * math.log10(1 + sum(steps) / len(steps) / output[chosen])
+    return max(steps) / lsb, misses[chosen], step_db
 
 
 def mismatch(folder):
@@ -87,8 +93,9 @@ def mismatch(folder):
         figures[f"err_peak{suffix}_db"] = peak
         figures[f"err_signed{suffix}_db"] = signed
         at_trim[suffix] = error_at(x_values, measure.db_error(x_values, output), TRIM_X)
-    step, residue = trim_sweep(os.path.join(folder, "trim.raw"))
+    step, residue, step_db = trim_sweep(os.path.join(folder, "trim.raw"))
     figures["trim_step_lsb"] = step
+    figures["trim_step_db"] = step_db
     figures["trim_residue_db"] = residue
     figures["trim_drift_hot_db"] = at_trim["_hot"] - at_trim[""]
     figures["trim_drift_cold_db"] = at_trim["_cold"] - at_trim[""]

@@ -1,8 +1,8 @@
 * umbra-gainlaw top level
 .subckt gainlaw vdd vss iref ictl out pd trim0 trim1 trim2 trim3 trim4 trim5
 
-xbias vdd vss iref pdr_i pdrb_i pb pc nb nc jo bias
-xwake vdd vss pd pd_i pdb_i pdr_i pdrb_i hold holdb pre pb pc nb nc ictl wake
+xbias vdd vss iref pdr_i pdrb_i pb pc nb nc jo nsense bias
+xwake vdd vss pd pd_i pdb_i pdr_i pdrb_i hold holdb pre pb pc nsense nc ictl wake
 xscaler vdd vss ictl pd_i pdb_i pb nb nc ja j2 jo scaler
 xcore vdd vss ja j2 jo ob o2 oo pd_i pdb_i pre pb pc nb core
 xsummer vdd vss ob o2 jo pd_i pdb_i hold pb pc nb nc summer

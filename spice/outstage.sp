@@ -16,9 +16,9 @@ xcpo vdd pcasout vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 
 
 * cascoded diode on in
 * mains w=40 l=4 near weak inversion hold in 0.9 to 1.3 v below vdd, cascodes w=40 l=1
-* diode w=37.88 sets the gain to 8.45, which centres the measured law error (design notes)
-xm0 d0 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=37.88 l=4 ad=10.99 as=10.99 pd=76.34 ps=76.34
-xc0 in pcas d0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=37.88 l=1 ad=10.99 as=10.99 pd=76.34 ps=76.34
+* diode w=38.26 sets the gain to 8.36, which centres the measured law error (design notes)
+xm0 d0 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=38.26 l=4 ad=11.095 as=11.095 pd=77.1 ps=77.1
+xc0 in pcas d0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=38.26 l=1 ad=11.095 as=11.095 pd=77.1 ps=77.1
 
 * eight output units
 xm1 d1 in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58

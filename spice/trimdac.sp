@@ -1,15 +1,18 @@
-* trim dac, 8 na steps around mid-code
+* trim dac, 12 na steps around mid-code
 .subckt trimdac vdd vss trim0 trim1 trim2 trim3 trim4 trim5 out pd pdb pb pc nb nc
 
-* the lsb is gm * 3.2 mv. the pair copies sqo's loop device at its current density, and the
-* high-resistance poly string rises about 0.45e-3/k, so the step moves x1.24 at -40 c and x0.80
+* the lsb is gm * 5.4 mv. the pair copies sqo's loop device at its current density, and the
+* high-resistance poly string rises about 0.45e-3/k, so the step moves x1.22 at -40 c and x0.82
 * at 125 c, close to sqo's offset at x = 4.4
 
-* string current, a cascoded copy of a fifth of the pb unit, 0.51 ua
-xps ps pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsc t63 pc ps vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* string current, a cascoded copy of 0.32 of the pb unit, 0.86 ua at tt. it sets the lsb at
+* 12 na, so that four sigma of sqo's 87 na offset (348 na) fits in the 32-code half range. the
+* current rather than the unit's length sets the step, because longer units would slow the
+* string's release on the same current
+xps ps pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=8 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xpsc t63 pc ps vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
-* foot current, three more fifths straight into tap 0
+* foot current, three fifths of the pb unit straight into tap 0
 xpf pf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpfc t0 pc pf vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -78,7 +81,7 @@ xr60 t61 t60 vss sky130_fd_pr__res_high_po w=0.35 l=5.33
 xr61 t62 t61 vss sky130_fd_pr__res_high_po w=0.35 l=5.33
 xr62 t63 t62 vss sky130_fd_pr__res_high_po w=0.35 l=5.33
 
-* string foot, a long diode on 2.04 ua that lifts the pair's common source clear of the tail's
+* string foot, a long diode on 2.4 ua that lifts the pair's common source clear of the tail's
 * saturation voltage, which otherwise moves the step with temperature
 xnd t0 t0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 

@@ -1,5 +1,5 @@
 * power-down buffers and hold timer
-.subckt wake vdd vss pdin pd pdb pdr pdrb hold holdb pre pb pc nb nc ictl
+.subckt wake vdd vss pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl
 
 * pd and pdb drivers
 * pd reaches the blocks about 0.5 us after the pin, through a slow rising edge on pdx, so that the
@@ -48,13 +48,13 @@ xmtl2 ramp hold tl3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 
 * bias loss, a cascoded sink of three units against a pull-up of about one and a half units at tt.
 * the pull-up is a stack gated from vss, so its current runs from 2.0 uA (ss_hot, 3.0 V) to 5.35 uA
-* (ff_cold, 3.6 V), and the sense trips when nb's units fall to about 27 to 70 % of their value.
+* (ff_cold, 3.6 V), and the sense trips when nsense's units fall to about 27 to 70 % of their value.
 * a pull-up ten times weaker left the sense node below its threshold through a 1 us drop at ss_hot,
 * and one of half the present width tripped only at the end of that drop, after OUT had risen to
 * 10 to 13 uA from 4.3 uA.
 * a lost bias discharges the ramp, so the hold starts again when the reference returns.
 * the cascode keeps the sense off until nc is up too, because the scaler's control cascode needs it.
-xmbs bsn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmbs bsn nsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbsc sense nc bsn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbu1 sense vss bu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbu2 bu1 vss bu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -113,35 +113,38 @@ xms9n holdb hfs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1
 xms9p holdb hfs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xch holdb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* boost enable, high from the pin's release until the ramp trips. it stays low on entry, because
-* the boost's sink switches coupled nb down by 0.1 V and kicked OUT before the dump had taken it.
+* boost enable, high from the pin's release until the precharge phase ends. it stays low on
+* entry, because the boost's sink switches coupled the bias down by 0.1 V and kicked OUT before the
+* dump had taken it.
+* cut as the ramp tripped, the boost left pb 1 mV off the master's level at the end of the hold,
+* since the master's units differ from the boost's, and x = 9 took 10.1 us at ss_hot, 3.6 V. cut
+* with pre, pb has 2 us to settle.
 xmen1 en1 pdin vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmen2 boost ready en1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmen2 boost prb en1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmen3 boost pdin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmen4 boost ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen4 boost prb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pb slew boost, sixteen more unit branches at the master's density, so pb moves little when
-* they are cut as the ramp trips
+* pb slew boost, sixteen more unit branches on nsense, which is up before nb
 * each column joins pb through its own switch and has its sink cut, so it draws nothing afterwards
-xbn1 bs1 nb bg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xbn1 bs1 nsense bg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbnc1 bx1 nc bs1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbpc1 bx1 pc bp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbp1 bp1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbg1 bg1 boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbs1 bx1 boost pb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn2 bs2 nb bg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xbn2 bs2 nsense bg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbnc2 bx2 nc bs2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbpc2 bx2 pc bp2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbp2 bp2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbg2 bg2 boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbs2 bx2 boost pb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn3 bs3 nb bg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xbn3 bs3 nsense bg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbnc3 bx3 nc bs3 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbpc3 bx3 pc bp3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbp3 bp3 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbg3 bg3 boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbs3 bx3 boost pb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbn4 bs4 nb bg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xbn4 bs4 nsense bg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbnc4 bx4 nc bs4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xbpc4 bx4 pc bp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xbp4 bp4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32

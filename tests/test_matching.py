@@ -7,9 +7,11 @@ from gainlaw import matching, measure
 from gainlaw.measure import MeasureError
 from rawcase import write_raw
 
-KNOBS = ["qa", "qb", "q2", "qo", "ja", "j2", "j1", "xu", "xt", "x25"]
+KNOBS = ["qa", "qb", "q2", "qo", "la", "lb", "l2", "lo", "pb", "ja", "j2", "j1", "xu", "xt", "x25", "xg", "iref"]
 FIGURES = ["off_sqa_na", "off_sqb_na", "off_sq2_na", "off_sqo_na",
-           "ratio_ja", "ratio_j2", "ratio_j1", "ratio_xu", "ratio_xt", "ratio_x2p5"]
+           "top_sqa_na", "top_sqb_na", "top_sq2_na", "top_sqo_na", "ib_common_pct",
+           "ib_own_sqa_pct", "ib_own_sqb_pct", "ib_own_sq2_pct", "ib_own_sqo_pct",
+           "ratio_ja", "ratio_j2", "ratio_j1", "ratio_xu", "ratio_xt", "ratio_x2p5", "ratio_gain"]
 
 
 def write_sweep(path, gain=1.0, offset=0.0):
@@ -28,17 +30,18 @@ def write_sample(folder, figures, gain=1.0, nominal=False):
     if nominal:
         write_sweep(folder / "matching_nominal.raw")
         for knob in KNOBS:
-            if knob == "qa":
+            if knob in ("qa", "iref"):
                 write_sweep(folder / f"matching_{knob}.raw", gain=1.01)
             else:
                 write_sweep(folder / f"matching_{knob}.raw", offset=5e-9)
 
 
-def sample_set(tmp_path, offsets=(0.0, 10.0, 20.0), gains=(0.99, 1.0, 1.01)):
+def sample_set(tmp_path, offsets=(0.0, 10.0, 20.0), gains=(0.99, 1.0, 1.01), common=(0.0, 0.0, 0.0)):
     tmp_path.mkdir(exist_ok=True)
     for index, (offset, gain) in enumerate(zip(offsets, gains)):
         figures = {name: 1.0 for name in FIGURES}
         figures["off_sqa_na"] = offset
+        figures["ib_common_pct"] = common[index]
         figures["ratio_ja"] = 0.079 * (1 + 0.01 * (index - 1))
         write_sample(tmp_path / f"tt_sample_{index + 1}", figures, gain, nominal=index == 0)
     return tmp_path
@@ -113,3 +116,43 @@ def test_report_names_its_generator_and_lists_every_attempt(tmp_path):
     rows = [line for line in text.splitlines() if re.match(r"\| \d+ \|", line)]
     assert len(rows) == len(matching.ATTEMPTS)
     assert rows[0].startswith("| 1 | ") and "660 uA" in rows[0]
+
+
+def test_samples_explained_by_their_own_readings(tmp_path):
+    result = matching.analyse(str(sample_set(tmp_path)))
+    assert result["measured_peak_db"] > 0.08
+    assert result["unexplained_peak_db"] < 0.02 * result["measured_peak_db"]
+    assert all(point["sum"] == pytest.approx(point["measured"], rel=0.02) for point in result["table"][1:])
+
+
+def test_gain_that_no_reading_shows_stays_unexplained(tmp_path):
+    result = matching.analyse(str(sample_set(tmp_path, offsets=(10.0, 10.0, 10.0))))
+    assert result["sum_at_measured_db"] == pytest.approx(0.0, abs=1e-9)
+    assert result["unexplained_peak_db"] == pytest.approx(result["measured_peak_db"], rel=1e-6)
+    assert "differ by more than 10%" in matching.report(result)
+
+
+def test_common_bias_error_in_percent_as_printed(tmp_path):
+    result = matching.analyse(str(sample_set(tmp_path, common=(-0.5, 0.0, 0.5))))
+    rows = {row["name"]: row for row in result["rows"]}
+    assert rows["common IB from the bias master"]["sigma"] == pytest.approx(0.5)
+    assert "| common IB from the bias master | 0.50% |" in matching.report(result)
+
+
+def test_reference_sensitivity_untrimmed_and_trimmed(tmp_path):
+    result = matching.analyse(str(sample_set(tmp_path)))
+    assert result["iref_db"][matching.TOP_X] == pytest.approx(20 * math.log10(1.01), rel=1e-3)
+    assert result["iref_trimmed_db"] == pytest.approx(gain_residual_db(matching.TOP_X), rel=0.01)
+
+
+def test_own_bias_acts_against_its_mirror(tmp_path):
+    sample_set(tmp_path)
+    for index, value in enumerate((-1.0, 0.0, 1.0)):
+        log = tmp_path / f"tt_sample_{index + 1}" / "run.log"
+        log.write_text(log.read_text().replace("ib_own_sqa_pct = 1.0000000000e+00", f"ib_own_sqa_pct = {value:.10e}"))
+    (tmp_path / "tt_sample_1" / "matching_xu.raw").unlink()
+    write_sweep(tmp_path / "tt_sample_1" / "matching_xu.raw", gain=1.01)
+    result = matching.analyse(str(tmp_path))
+    rows = {row["name"]: row for row in result["rows"]}
+    assert rows["SQa's own IB"]["sigma"] == pytest.approx(1.0)
+    assert rows["SQa's own IB"]["at_peak"] == pytest.approx(-gain_residual_db(result["measured_peak_x"]), rel=0.01)

@@ -215,3 +215,26 @@ def test_mirror_term_leaves_the_scaler_copies_out():
     short_copy = design_parameters(ratio_a=0.995 * model.SCALER_RATIO["a"])
     assert model.ratio_error_db(short_copy, scaler=False) == pytest.approx(0.0, abs=1e-9)
     assert model.ratio_error_db(design_parameters(summer_b=1.0), scaler=False) > 3.0
+
+
+def test_common_bias_error_goes_as_ib_to_the_minus_seven_at_the_top():
+    from gainlaw import model_sweeps
+    p = design_parameters()
+    nominal = model_sweeps.perturbed_output(9.0, p, {})
+    high = model_sweeps.perturbed_output(9.0, p, {"bias_common": 0.01})
+    assert -0.075 < high / nominal - 1 < -0.060
+    low = model_sweeps.perturbed_output(4.4, p, {"bias_common": 0.01})
+    assert abs(low / model_sweeps.perturbed_output(4.4, p, {}) - 1) < abs(high / nominal - 1)
+
+
+def test_error_growing_with_the_input_equals_an_offset_at_the_top_only():
+    from gainlaw import model_sweeps
+    p = design_parameters()
+    for cell in ("a", "b", "2", "o"):
+        grown = model_sweeps.perturbed_output(model_sweeps.TOP_X, p, {"grow_" + cell: 10e-9})
+        offset = model_sweeps.perturbed_output(model_sweeps.TOP_X, p, {"offset_" + cell: 10e-9})
+        assert grown == pytest.approx(offset, rel=1e-9)
+        low_grown = model_sweeps.perturbed_output(5.0, p, {"grow_" + cell: 10e-9})
+        low_offset = model_sweeps.perturbed_output(5.0, p, {"offset_" + cell: 10e-9})
+        base = model_sweeps.perturbed_output(5.0, p, {})
+        assert abs(low_grown - base) < abs(low_offset - base)

@@ -115,6 +115,24 @@ def test_mismatch_step_ignores_clipped_codes(tmp_path):
     assert post.main(["post", "mismatch", str(tmp_path)]) == 1
 
 
+def test_mismatch_step_in_db(tmp_path):
+    mismatch_case(tmp_path, residue_db=0.03)
+    chosen = measure.ideal_output(4.4) * 10 ** ((post.TRIM_TARGET_DB + 0.03) / 20)
+    expected = 20 * math.log10(1 + 10e-9 / chosen)
+    assert abs(post.mismatch(str(tmp_path))["trim_step_db"] - expected) < 1e-6
+    mismatch_case(tmp_path, jump_at=41)
+    expected = 20 * math.log10(1 + 10e-9 * 64 / 63 / chosen)
+    assert abs(post.mismatch(str(tmp_path))["trim_step_db"] - expected) < 1e-6
+
+
+def test_mismatch_garbled_trim_sweep_fails(tmp_path, capsys):
+    mismatch_case(tmp_path)
+    path = tmp_path / "trim.raw"
+    path.write_text(path.read_text().replace("e-0", "x-0", 1))
+    assert post.main(["post", "mismatch", str(tmp_path)]) == 1
+    assert "trim_step_db" not in capsys.readouterr().out
+
+
 def test_mismatch_without_the_hot_sweep_fails(tmp_path):
     mismatch_case(tmp_path)
     (tmp_path / "mismatch_hot.raw").unlink()

@@ -17,8 +17,8 @@ rpd npd pdpin 1k
 vtrimlo tlo 0 dc 0
 vtrimhi thi 0 dc {vdd}
 
-xbias vdd 0 iref pdr pdrb pb pc nb nc kd bias
-xwake vdd 0 pdpin pd pdb pdr pdrb hold holdb pre pb pc nb nc ictl wake
+xbias vdd 0 iref pdr pdrb pb pc nb nc kd nsense bias
+xwake vdd 0 pdpin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
 xscaler vdd 0 ictl pd pdb pb nb nc jas j2s j1 scaler
 xcore vdd 0 ja j2 jo obc o2c ooc pd pdb pre pb pc nb core
 xsummer vdd 0 ob o2 sum pd pdb 0 pb pc nb nc summer
@@ -51,6 +51,7 @@ cout nout 0 0.5p
 .control
 set num_threads=1
 set filetype=ascii
+save v(oo) i(vmctl) i(vmja) i(vmj2) i(vmj1) i(vmkd) i(vmob) i(vmo2) i(vmsum) i(vmjo) i(vmoo) i(vmtrim) i(vmin) i(vmout)
 tran 20u 33.7m 0 40u
 let voo = v(oo)
 let ictl = i(vmctl)

@@ -8,6 +8,7 @@ iramp_src 0 nctl pwl(0 0 0.1m 0 33.7m 49u)
 .control
 set num_threads=1
 set filetype=ascii
+save i(vmctl) i(vmout)
 tran 20u 33.7m 0 40u
 let ictl = i(vmctl)
 let iout = i(vmout)

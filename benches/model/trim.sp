@@ -6,7 +6,7 @@ vmref nref iref 0
 vpd pd 0 dc 0
 vpdb pdb 0 dc {vdd}
 
-xbias vdd 0 iref pd pdb pb pc nb nc kd bias
+xbias vdd 0 iref pd pdb pb pc nb nc kd nsense bias
 vkd kd 0 dc 2
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 trimc pd pdb pb pc nb nc trimdac
 vmtrim oo trimc 0

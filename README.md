@@ -18,7 +18,7 @@ its grounded pair. SQa, SQb and SQ2 subtract their bias from copies of their own
 offset the trim sets, subtracts a replica at zero input. Every matched device of the chain is 20 um long.
 
     ICTL ─► scaler ─┬─ ja ─► SQa ─ u ─► x4 ─► SQb ─ x3 ──── 2·t4 ─┐
-                    ├─ j2 ─► SQ2 ─────────────────── x2.5 ─ 2·t2 ─┤ jo = 2·Iy ─► SQo ─ Ix ─► outstage x8.45 ─► OUT
+                    ├─ j2 ─► SQ2 ─────────────────── x2.5 ─ 2·t2 ─┤ jo = 2·Iy ─► SQo ─ Ix ─► outstage x8.36 ─► OUT
                     └─ j1 = 2·t1 ─────────────────────────────────┤                 ▲
     IREF ─► bias ─── pb pc nb nc, kd = 2·d ───────────────────────┘      trimdac ◄─ TRIM[5:0]
     PD ───► wake ─── pd, pdb to every block; hold keeps OUT steered to VSS until the chain has settled
@@ -28,25 +28,26 @@ A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multi
 
 ## Results
 
-Figures from `signoff run signoff/gainlaw.toml` and `signoff run signoff/core.toml` on the design of
-this commit, with the core extracted from its layout (capacitance only) and every other block as
-schematic. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
-(3.0 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), and where the row says so at 3.0 and
-3.6 V at every corner, or at tt where the specification names it alone.
+Figures from `signoff run signoff/gainlaw.toml` on the design of this commit (run in a worktree of
+it, not a clean clone, while other jobs shared the machine), with the core extracted from its layout
+(capacitance only) and every other block as schematic, and the core row from `signoff run
+signoff/core.toml`. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
+ss_hot (3.0 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), and where the row says so at
+3.0 and 3.6 V at every corner, or at tt where the specification names it alone.
 
 | row | specification | result | where | status |
 |---|---|---|---|---|
-| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.61 dB | tt | met |
-| error at every corner and supply, typical code | within 1.5 dB | 1.26 dB | ss_hot, 3.0 V | met |
-| error after one-point trim, 30 mismatch samples | within 1.5 dB | 1.79 dB | tt, sample 8 | not met |
-| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.80 us | ss_hot, 3.6 V | met |
-| wake-up overshoot, x = 6 | under 2 dB | 1.89 dB | ff_cold, 3.0 V | met |
-| power-down supply current | 1 uA or less | 0.031 uA | ff_hot | met |
-| supply current at x = 9 | 0.8 mA or less | 0.741 mA | tt | met |
-| start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 4.10 us | ss_cold | met |
+| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.56 dB | tt | met |
+| error at every corner and supply, typical code | within 1.5 dB | 1.16 dB | ss_hot, 3.0 V | met |
+| error after one-point trim, 30 mismatch samples | within 1.5 dB | 0.98 dB | tt, sample 19 | met |
+| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.70 us | ss_hot, 3.6 V | met |
+| wake-up overshoot, x = 6 | under 2 dB | 1.36 dB | ff_cold, 3.0 V | met |
+| power-down supply current | 1 uA or less | 0.044 uA | ff_hot | met |
+| supply current at x = 9 | 0.8 mA or less | 0.775 mA | tt | met |
+| start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 3.68 us | ss_hot | met |
 | overshoot on small ICTL steps (stability) | 10% or less | 3.4% | ff_hot | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.011 dB | ss_hot | met |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.54 dB | ff_hot, 3.0 V | not met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.012 dB | ss_hot | met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.16 dB | ff_hot, 3.0 V | not met |
 | control bandwidth at x = 6 (stretch) | 500 kHz or more | 173 kHz | tt | not met |
 | drawn core's square law, each squarer (core configuration) | within 2% | 1.11% | ff_hot | met |
 
@@ -54,17 +55,23 @@ The project's own rows:
 
 | row | limit | result | status |
 |---|---|---|---|
-| mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.65 and 2.23 dB | not met |
-| trim code range and spread | 1 to 62, sigma 8 codes | 21 to 55, sigma 9.21 | range met, spread not met |
-| largest step between neighbouring codes | 2 LSB | 1.07 LSB | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.27 us, 0.84 dB | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | 11.58 us at ss_hot, 3.6 V; 3.90 dB at ff_cold, 3.0 V | not met |
-| settled current against the held value, x = 6 | within 0.2 dB | 0.014 dB | met |
-| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | not met |
-| bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.79 dB, 1.86 V | met |
-| bias loss: OUT while IREF is away, x = 6 | 2 dB | 1.89 dB at tt | met |
-| model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.095 dB at ss_hot, 3.0 V | met |
-| model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.012 dB at ss_hot | met |
+| mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.62 and 1.21 dB | 125 C not met, -40 C met |
+| trim code range and spread | 1 to 62, sigma 8 codes | 22 to 45, sigma 6.53 | met |
+| largest step between neighbouring codes | 2 LSB | 1.08 LSB | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.13 us, 0.03 dB | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.16 us at ss_hot, 3.0 V; 3.95 dB at ff_cold, 3.0 V | not met |
+| settled current against the held value, x = 6, 4.4 and 9 | within 0.2 dB | 1.0049 (0.042 dB) at ss_hot, 3.0 V, x = 4.4 | met |
+| OUT after PD rises against before, x = 6, 4.4 and 9 | 1.0 | 1.0015 at ss_cold, 3.0 V, x = 6 | not met |
+| bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.60 dB, 1.86 V | met |
+| bias loss: OUT while IREF is away, x = 6 | 2 dB | 0.74 dB at ss_hot | met |
+| model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.090 dB at ss_hot | met |
+| model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.010 dB at ss_hot | met |
+
+The mismatch row is met since the bias master was resized (Matching record, attempt 5): every IB is a
+copy of one master, whose common error Iout follows as IB^-7 at the top of the span, and it fell from
+0.64 to 0.14% sigma. The trim DAC's 12 nA step covers four sigma of SQo's offset. The 125 C row misses
+by one sample, the x = 4.4 wake-up and PD-entry rows as before; each is in `signoff/pending` with its
+cause.
 
 The drawn core is 717 by 968 um (0.69 mm^2 in its bounding box, 0.11 mm^2 of gate), with 50 pF of
 wiring capacitance extracted; it passes Magic's DRC and the kit's KLayout deck, and matches its
@@ -92,13 +99,13 @@ The transfer at tt with the trim at mid-code and the core extracted, from `make 
 
 | block | file | function |
 |---|---|---|
-| bias | spice/bias.sp | IREF diode, cascoded PMOS and NMOS distribution (pb, pc, nb, nc), the constant kd |
+| bias | spice/bias.sp | IREF diode and pb master in stacks of 20 um units on their own gate (nm), cascoded PMOS and NMOS distribution (pb, pc, nb, nc, nsense), the constant kd |
 | wake | spice/wake.sp | PD sequencing, hold and precharge timer on a kit MIM capacitor, bias-loss sense |
 | scaler | spice/scaler.sp | ICTL diode and ratioed cascode mirrors: ja, j2 and j1 |
 | squarer | spice/squarer.sp | the up-down squarer loop, the cell with a replica (SQo) and the cell subtracting its own IB copies |
 | core | spice/core.sp | SQa, SQb, SQ2 and SQo with the x4 interstage mirror; drawn by layout/core.tcl |
 | summer | spice/summer.sp | x3 and x2.5 mirrors into the summing node jo |
-| trimdac | spice/trimdac.sp | 63-unit poly string with a binary tap tree and a pair at SQo's loop density, 8 nA LSB |
+| trimdac | spice/trimdac.sp | 63-unit poly string with a binary tap tree and a pair at SQo's loop density, 12 nA LSB |
 | outstage | spice/outstage.sp | cascoded PMOS mirror into OUT, steered to VSS during hold |
 | gainlaw | spice/gainlaw.sp | top level |
 
@@ -124,21 +131,21 @@ prints `signoff/pending` first.
 | benches/schematic.toml | models | design benches on the schematic, for the make targets below; no row is judged |
 | benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 53 minutes on 8 cores for commit ed3b7ea, the
-design of this commit (3158 s, while another 19-minute job shared the machine; the sign-off rows 2688 s,
-most of it the 30 mismatch samples and the wake-up runs, the two circuit faults 319 s), against the 30
-minutes aimed at. It ends SIGNOFF OPEN for gainlaw, 20 of 28 rows met and every failure on the pending
-list, both circuit faults caught, and SIGNOFF PASS for the core, with its layout fault caught.
+A whole `.ci/run` on a clean clone with an empty HOME took 53 minutes on 8 cores for commit ed3b7ea
+(3158 s, while another 19-minute job shared the machine), against the 30 minutes aimed at. The ramps
+and operating points of the benches have since been made cheaper (Design notes, Benches and
+simulator), which puts an estimate from single runs at 20 to 30 minutes on an idle machine. On the
+design of this commit the sign-off rows of `signoff run signoff/gainlaw.toml` took 2058 s while two
+30-sample runs and a helper's wake-up runs shared the machine (load about 13 on 8 cores); it ended with
+every failure on the pending list once three met rows were taken off it. A clean-clone `.ci/run` of
+this design was not timed on an idle machine, so the 30-minute aim is estimated, not shown.
 
 `signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of commit
-d50e32e, before the precharge stops on the summing mirrors: SIGNOFF FAIL. Under --release an open row
-fails, and the twelve rows then in `signoff/pending` stood open: error_corners, error_mismatch,
-error_mismatch_hot, error_mismatch_cold, trim_sigma, wakeup_time, the x = 4.4 wake-up rows
-(wakeup_time_x44, wakeup_overshoot_x44, wakeup_settled_ends), pd_entry, pd_entry_ends and model_ratios.
-Its lock, faults (both circuit faults caught) and every other check passed. Since then error_corners,
-wakeup_time, wakeup_settled_ends and model_ratios are met; it was not run again, and the rows that stand open are those of
-`signoff/pending`, each with its figure and cause. None of them has out_of_reach in the lock, which only
-the lock's owner sets, so no release can be cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
+d50e32e: SIGNOFF FAIL, with the twelve rows then pending open and its lock, faults and every other check
+passed. It was not run again. The rows that stand open now are the five of `signoff/pending`
+(error_mismatch_hot, wakeup_time_x44, wakeup_overshoot_x44, pd_entry, pd_entry_ends), each with its
+figure and cause. None of them has out_of_reach in the lock, which only the lock's owner sets, so no
+release can be cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
 
 signoff's tables say "on the schematic" for every row of signoff/gainlaw.toml and write "schematic" in the
 netlist column of values.csv, since the configuration is of kind models. The core in those runs is the
@@ -151,7 +158,8 @@ doc/block_benches.md. `make matching` runs the matching decomposition over 30 sa
 doc/matching.md. `make crossings` runs each block's shortest bench at the crossings and writes
 doc/crossings.md. These take longer than CI allows and are run by hand; their records are committed. The
 crossings record was run before the precharge stops on the summing mirrors, the wider precharge-phase
-threshold, the feeds' own cascode gate and the stronger bias-loss pull-up, and has not been run again.
+threshold, the feeds' own cascode gate and the stronger bias-loss pull-up, and the block record before
+the bias master's resize and the trim DAC's larger step; neither has been run again.
 
 The model (gainlaw/model.py) composes the law from block runs of the same corner: the scaler's copies,
 each squarer's law over its input range, the summer's gains, the trim DAC's step, the output gain, the
@@ -159,7 +167,7 @@ leakage in power-down and .noise of the output. In `signoff run` its bench "mode
 transfer sweep of the whole macro at each corner (row model_agreement) and prints its mirror-ratio term.
 
 Benches are plain ngspice decks under `benches/`. The transfer and mismatch benches ramp ICTL over
-40 ms instead of a DC sweep (see doc/design_notes.md). Python post scripts under `gainlaw/` read the
+20 ms instead of a DC sweep (see doc/design_notes.md). Python post scripts under `gainlaw/` read the
 ASCII raw files that the decks write and print the figures.
 
 ## Layout

@@ -15,11 +15,11 @@ Every figure in this sheet names the run that made it and says whether it comes 
 the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml` on the design
 as committed, run by `.ci/run` on a clean clone, with the core extracted from its layout (capacitance
 only) and the other blocks as schematic. The transistor figures are from ngspice 45 with the SKY130
-models under `$PDK_ROOT`. `make datasheet` drew the transfer, mismatch and wake-up plots from the
-clean-clone run of commit ed3b7ea, the design as committed. The mismatch rows moved against the run
-before it (27 °C worst from 1.65 to 1.79 dB): the linear term's centring lifts the samples' high end by
-about 0.1 dB, and the samples are drawn per device, so the redrawn scaler cascodes moved them too; 30
-samples resolve them to about 0.2 dB.
+models under `$PDK_ROOT`. The figures of this commit come from one `signoff run
+signoff/gainlaw.toml` on its design in a worktree (not a clean clone), and `make datasheet` drew the
+transfer, mismatch and wake-up plots from that run. The samples are drawn in the order of the
+netlist's devices, so the resized bias block redrew every sample against the runs before; 30 samples
+resolve a worst-of-30 figure to about 0.2 dB.
 
 ## How it works
 
@@ -32,7 +32,7 @@ and squares it once more, since e^x = (e^(x/2))^2. A scaler copies Ictl three ti
 (ja, j2 and j1). SQa and SQb in cascade, with a ×4 mirror between them, make the quartic term; SQ2 makes
 the quadratic; j1 is the linear term and a bias-derived current kd the constant. The summer adds them
 into jo = 2 Iu f(x) with Iu = 0.2 uA. SQo squares jo, and the output stage mirrors SQo's current into OUT
-with a gain of 8.45.
+with a gain of 8.36.
 
 Each squarer is an up-down MOS translinear loop (VGS1 + VGS3 = VGS2 + VGS4) on g5v0d10v5 devices in
 saturation, with L = 20 um in every matched device. A cell with input J and bias IB sinks J^2 / (8 IB).
@@ -41,13 +41,13 @@ a replica at zero input, whose offset the trim sets.
 
 | block | function |
 |---|---|
-| bias | IREF diode, cascoded PMOS and NMOS distribution, the constant kd |
+| bias | IREF diode and pb master in stacks of 20 um units, cascoded PMOS and NMOS distribution, the constant kd |
 | wake | PD decode, release sequence with hold and precharge on a MIM capacitor, loss-of-bias sense |
 | scaler | ICTL diode and ratioed cascode copies ja = 0.316 Ictl, j2 = 0.154 Ictl, j1 = 0.094 Ictl |
 | core (drawn) | SQa, SQb, SQ2, SQo with bias sources, replica and the ×4 mirror |
 | summer | ×3 mirror on SQb's output, ×2.5 mirror on SQ2's, summing node jo |
-| trimdac | 63-unit poly string with a binary tap tree, 8 nA steps into SQo's output |
-| outstage | cascoded PMOS mirror, gain 8.45, steered to VSS during the hold |
+| trimdac | 63-unit poly string with a binary tap tree, 12 nA steps into SQo's output |
+| outstage | cascoded PMOS mirror, gain 8.36, steered to VSS during the hold |
 
 ## Pins
 
@@ -75,15 +75,23 @@ The sign-off corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, −40 °C), ss_hot 
 (3.6 V, 125 °C) and ff_cold (3.6 V, −40 °C), with resistance and capacitance high at the slow corners and
 low at the fast ones. The transfer and wake-up rows also run at 3.0 and 3.6 V at every corner.
 
+IREF sets every squarer's bias, and Iout goes as about IB^-7 at the top of the span. 1% more IREF
+moves Iout by -0.26 dB at x = 4.4, -0.49 dB at x = 6.15 and -0.67 dB at x = 8.8 (matching bench,
+injection on the nominal design, tt, schematic), and the one-point trim at x = 4.4 removes only the
+first. The receiver must therefore hold IREF within ±0.3% of its value at trim over temperature,
+supply and life to keep this term within 0.2 dB of the law's error. In power-down IREF keeps flowing
+into the reference diode, which holds its gate (nm) near its operating level so that the wake-up
+does not wait for the reference to charge it.
+
 ## Transfer law
 
 ![transfer at every corner](transfer_corners.png)
 
-The error against 100 uA e^(x − 9) at tt is −0.40 to +0.61 dB over the 40 dB span with the trim at
-mid-code (sign-off run, extracted core; −0.43 dB at 3.0 V, +0.63 dB at 3.6 V). Its shape is the
-polynomial's own raised by the output gain and tilted by the linear term, which is 2% above the
-least-squares one. Over every corner and supply it runs from −1.26 dB (ss_hot, 3.0 V, near x = 5.6) to
-+1.14 dB (ff_cold, 3.6 V, near x = 8). The spread comes mostly from the square-law factor of the cells,
+The error against 100 uA e^(x − 9) at tt is −0.47 to +0.56 dB over the 40 dB span with the trim at
+mid-code (sign-off run, extracted core; −0.49 dB at 3.0 V, +0.57 dB at 3.6 V). Its shape is the
+polynomial's own set by the output gain and tilted by the linear term, which is 2% above the
+least-squares one. Over every corner and supply it runs from −1.16 dB (ss_hot, 3.0 V) to +0.87 dB
+(ff_cold, 3.6 V) in the same run. The spread comes mostly from the square-law factor of the cells,
 which at 125 °C leaves each squarer's output 1 to 2% under its typical value, and, at ss_hot and 3.0 V,
 about 0.2 dB from cascode-gate sources inside the cells that are short of saturation at mid span.
 
@@ -91,33 +99,38 @@ about 0.2 dB from cascode-gate sources inside the cells that are short of satura
 
 ## Trim
 
-The trim adds or removes a current of 8 nA per code at SQo's output, over −261 to +253 nA (block bench
-trimdac at tt, schematic), which moves Iout most at the low end of the span. The receiver trims once,
-at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the code until Iout is nearest 1.00 uA · 10^(−0.08/20),
-the design's own error there at mid-code (transfer bench at tt, extracted core), and stores the code.
-Over 30 mismatch samples the chosen code ran from 21 to 55 with a sigma of 9.21 codes (sign-off run,
-mismatch bench), so the full range 0 to 63 is needed in production. The largest step between
-neighbouring codes was 1.07 LSB.
+The trim adds or removes a current of 12.1 nA per code at SQo's output, over −387 to +376 nA (block
+bench trimdac at tt, schematic), which covers ±4.4 sigma of SQo's 87 nA offset and moves Iout most at
+the low end of the span. The receiver trims once, at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the
+code until Iout is nearest 1.00 uA · 10^(−0.15/20), the design's own error there at mid-code (transfer
+bench at tt, extracted core), and stores the code. Over 30 mismatch samples the chosen code ran from
+22 to 45 with a sigma of 6.53 codes, and the largest step between neighbouring codes was 1.08 LSB
+(sign-off run, mismatch bench, extracted core). One code moves Iout by 0.78 to 0.91 dB at x = 4.4, so
+the trim leaves up to 0.45 dB there. That residue is a current at SQo's output and falls as 1/Iout
+along the span, to about 0.01 dB at x = 8, where the worst samples peak.
 
-The DAC's step follows SQo's offset over temperature only in part: it is about 3% short of it at
-125 °C and 6% over at −40 °C (block bench trimdac), which the hot and cold mismatch rows include.
+The DAC's step follows SQo's offset over temperature in part: it moves ×1.22 at −40 °C and ×0.82 at
+125 °C (block bench trimdac), against ×1.17 and ×0.83 for SQo's offset, which the hot and cold mismatch
+rows include.
 
 ## Power-down and wake-up
 
-PD high cuts every branch and clamps the internal gates; OUT falls to leakage. PD low releases the
+PD high cuts every branch from VDD and clamps the internal gates but the reference diode's, which IREF
+keeps near its level (Operating conditions); OUT falls to leakage. PD low releases the
 bias first, then the chain with a precharge of the interstage gates, and OUT last, after a hold timed
 by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
 hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB. The loss
-sense trips when the bias has fallen to about 27 to 70% of its value over the corners; until then OUT rises
-by up to 1.89 dB (biasloss bench, tt, a 1 us drop at x = 6).
+sense trips when the bias has fallen to about 27 to 70% of its value over the corners, or at once when the
+IREF pin falls below the reference gate; until then OUT rises by up to 0.74 dB (biasloss bench, ss_hot, a
+drop at x = 6, sign-off run).
 
-At x = 6 OUT is within 1 dB of its final value 6.8 to 9.8 us after PD falls, with at most 1.89 dB of
-overshoot (wakeup bench at every corner, 3.0 and 3.6 V, extracted core); the slowest release is at
+At x = 6 OUT is within 1 dB of its final value 6.6 to 9.7 us after PD falls, with at most 1.36 dB of
+overshoot (wakeup bench at every corner, 3.0 and 3.6 V, extracted core, sign-off run); the slowest release is at
 ss_hot and 3.6 V, where the hold is longest, and the largest overshoot at ff_cold and 3.0 V after a 1 us
-pulse. x = 9 takes at most 9.3 us. During the hold the gates of the two summing mirrors are pulled down
+pulse. x = 9 takes at most 9.1 us. During the hold the gates of the two summing mirrors are pulled down
 until a replica of each mirror's unit stops the sink above its x = 4.4 level, and the squarers' own
 currents take them the rest of the way. At x = 4.4, where SQo's result is under 0.5% of its
-subtraction, OUT takes 8.4 to 11.6 us and overshoots up to 3.9 dB after a 1 us pulse at 3.0 V; it
+subtraction, OUT takes 8.9 to 11.2 us and overshoots up to 3.95 dB after a 1 us pulse at 3.0 V; it
 settles to within 0.5% of its held value at every corner. A receiver that starts its burst at the low
 end of the gain law should release PD about 12 us before it needs the output.
 
@@ -130,59 +143,59 @@ sign-off run of this commit unless it says otherwise.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
-| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.61 dB | tt | extracted core | met |
-| error at every corner and supply | within 1.5 dB | 1.26 dB | ss_hot, 3.0 V, x = 5.6 | extracted core | met |
-| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.79 dB | tt | extracted core | not met |
-| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.65 dB | tt | extracted core | not met |
-| the same at −40 °C with the 27 °C code | within 1.5 dB | 2.23 dB | tt | extracted core | not met |
-| trim code range | 1 to 62 | 21 to 55 | tt, 30 samples | extracted core | met |
-| trim code sigma | 8 codes | 9.21 codes | tt, 30 samples | extracted core | not met |
-| largest step between codes | 2 LSB | 1.07 LSB | tt, 30 samples | extracted core | met |
-| wake-up to within 1 dB, x = 6 | 10 us | 9.80 us | ss_hot, 3.6 V | extracted core | met |
-| wake-up overshoot, x = 6 | 2 dB | 1.89 dB | ff_cold, 3.0 V | extracted core | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.27 us, 0.84 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | 11.58 us, 3.90 dB | ss_hot, 3.6 V; ff_cold, 3.0 V | extracted core | not met |
-| settled current after release, x = 6 | within 0.2 dB | 0.014 dB | tt, 3.6 V | extracted core | met |
-| settled current after release, x = 4.4 and 9 | within 0.2 dB | 0.9953 of the held value (0.041 dB) | ss_hot, 3.6 V, x = 4.4 | extracted core | met |
+| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.56 dB | tt | extracted core | met |
+| error at every corner and supply | within 1.5 dB | 1.16 dB | ss_hot, 3.0 V | extracted core | met |
+| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 0.98 dB | tt | extracted core | met |
+| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.62 dB | tt | extracted core | not met |
+| the same at −40 °C with the 27 °C code | within 1.5 dB | 1.21 dB | tt | extracted core | met |
+| trim code range | 1 to 62 | 22 to 45 | tt, 30 samples | extracted core | met |
+| trim code sigma | 8 codes | 6.53 codes | tt, 30 samples | extracted core | met |
+| largest step between codes | 2 LSB | 1.08 LSB | tt, 30 samples | extracted core | met |
+| wake-up to within 1 dB, x = 6 | 10 us | 9.70 us | ss_hot, 3.6 V | extracted core | met |
+| wake-up overshoot, x = 6 | 2 dB | 1.36 dB | ff_cold, 3.0 V | extracted core | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.13 us, 0.03 dB | ss_hot, 3.6 V; tt, 3.0 V | extracted core | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.16 us, 3.95 dB | ss_hot, 3.0 V; ff_cold, 3.0 V | extracted core | not met |
+| settled current after release, x = 6 | within 0.2 dB | 0.99999 of the held value | ff_hot, 3.0 V | extracted core | met |
+| settled current after release, x = 4.4 and 9 | within 0.2 dB | 1.0049 of the held value (0.042 dB) | ss_hot, 3.0 V, x = 4.4 | extracted core | met |
 | OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core | not met |
-| the same at x = 4.4 and 9 | 1.0 | 1.0010 | ss_hot, 3.6 V, x = 4.4 | extracted core | not met |
-| bias loss: overshoot | 2 dB | 0.79 dB | ff_cold | extracted core | met |
-| bias loss: OUT while IREF is away | 2 dB | 1.89 dB | tt | extracted core | met |
+| the same at x = 4.4 and 9 | 1.0 | 1.0001 | ff_cold, 3.0 V, x = 4.4 | extracted core | not met |
+| bias loss: overshoot | 2 dB | 0.60 dB | ss_cold | extracted core | met |
+| bias loss: OUT while IREF is away | 2 dB | 0.74 dB | ss_hot | extracted core | met |
 | bias loss: ICTL pin below VDD | 0 V or more | 1.86 V | ss_cold | extracted core | met |
-| power-down supply current | 1 uA | 0.031 uA | ff_hot | extracted core | met |
-| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.741 mA | tt | extracted core | met |
-| start-up after a VDD ramp | 10 us | 4.10 us | ss_cold | extracted core | met |
+| power-down supply current | 1 uA | 0.044 uA | ff_hot | extracted core | met |
+| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.775 mA | tt | extracted core | met |
+| start-up after a VDD ramp | 10 us | 3.68 us | ss_hot | extracted core | met |
 | overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.011 dB | ss_hot | model and extracted core | met |
-| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.095 dB | ss_hot, 3.0 V | model from the extracted core | met |
-| model's term for the summing and output mirrors | within 0.10 dB | 0.012 dB | ss_hot | model from the extracted core | met |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.54 dB | ff_hot, 3.0 V | extracted core | not met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.012 dB | ss_hot | model and extracted core | met |
+| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.090 dB | ss_hot | model from the extracted core | met |
+| model's term for the summing and output mirrors | within 0.10 dB | 0.010 dB | ss_hot | model from the extracted core | met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.16 dB | ff_hot, 3.0 V | extracted core | not met |
 | control bandwidth at x = 6 (stretch) | 500 kHz | 173 kHz | tt | extracted core | not met |
 | drawn core's square law (core configuration) | within 2% | 1.11% | ff_hot | extracted core | met |
 
-The rows not met are listed with their causes and recorded attempts in the pending list of the
-project (`signoff/pending`). The matching rows miss because the chain's residual sigma peaks at
-0.50 dB against the 0.30 to 0.34 dB that 30 samples within 1.5 dB need; four resizing attempts are
-recorded in the matching record (`make matching`, section Resizing attempts), and the rest would
-need about three times the chain's current. The corner row is met since the scaler's feeds took a
-cascode gate of their own (their outputs had stopped near 2.1 V at ss_hot and 3.0 V, under the
-squarers' 2.44 V inputs at x = 9) and the linear term was raised 2%, which costs the 27 °C mismatch row
-about 0.1 dB (design notes, centring over the corners).
+The rows not met are listed with their causes in the pending list of the project
+(`signoff/pending`). The 27 °C mismatch row is met since the bias master was resized: every IB is a
+copy of one master, and its common error, which Iout follows as IB^-7 at the top of the span and which
+the one-point trim does not see, fell from 0.64 to 0.14% sigma (matching record, attempt 5). The law
+was then recentred, with the output gain 1% lower, which moves every sample at 125 °C 0.09 dB down and
+leaves one of them at −1.62 dB. The x = 4.4 wake-up and the PD-entry rows miss as before.
 
 ![mismatch samples after trim](mismatch_samples.png)
 
 ## Matching and crossings
 
 The matching bench (`make matching`, schematic, 30 samples at tt) splits the residual error after trim
-into its sources: SQa's and SQb's offsets carry three quarters of the variance, the ja copy of Ictl
-and the ×4 mirror most of the rest. The model's translinear estimate of the loops' threshold mismatch
-accounts for 66 to 80% of what the bench measured for SQa, SQb and SQ2 (see Model).
+into its sources and predicts every sample from its own readings. The residual sigma peaks at
+0.37 dB at x = 6.05, and the sources taken together account for 100 to 107% of it from x = 5 to 9.
+SQa's and SQb's offsets carry two thirds of the variance at the peak, SQa's error growing with its
+input a tenth, and the ja copy of Ictl and the output gain most of the rest. The bias master's common
+error, which carried 65% before its resize, is now 0.2% of it (matching record).
 
 Each block's shortest bench was run once at the crossings that no sign-off corner covers: fast and
 hot at 3.0 V, slow and cold at 3.6 V, and resistors and capacitors at their high corner with fast
 devices and their low corner with slow ones (`make crossings`, schematic, the crossings record). That
 run predates the precharge stops on the summing mirrors, the wider precharge-phase threshold, the feeds'
-own cascode gate and the stronger bias-loss pull-up, and was not repeated.
+own cascode gate, the stronger bias-loss pull-up and the bias master's resize, and was not repeated.
 
 At the six crossings every block kept its function: the squarer law within 1.64% (ss_hot_rc_low), the
 scaler's copies within 0.13% and the summer's mirrors within 0.065%, the trim DAC's step at 5.2 to
@@ -207,24 +220,24 @@ Least Squares Approach, Sec. 5), the trim's residue of half an LSB, the leakage 
 temperature, and the output noise from .noise.
 
 Against a transfer sweep of the whole macro on the extracted core at the same corner, the model agrees
-within 0.011 dB (row model_agreement, limit 0.25 dB):
+within 0.012 dB (row model_agreement, limit 0.25 dB):
 
 | corner | model against transistors | mirror-ratio term | summing and output mirrors | ×3 and ×2.5 gains | trim step | quartic coefficient | VDD current in power-down | noise at x = 6, 30 to 80 kHz |
 |---|---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 °C | 0.0048 dB | 0.009 dB | 0.007 dB | 2.9990, 2.4992 | 8.20 nA | 0.01410 (-3.8%) | 1.8 nA | 9.08 nA rms |
-| ss_cold, 3.0 V, −40 °C | 0.0090 dB | 0.026 dB | 0.010 dB | 2.9979, 2.4976 | 10.67 nA | 0.01418 (-3.3%) | 1.5 nA | 8.89 nA rms |
-| ss_hot, 3.0 V, 125 °C | 0.0106 dB | 0.095 dB | 0.012 dB | 2.9968, 2.4964 | 6.87 nA | 0.01314 (-10.4%) | 16.5 nA | 9.08 nA rms |
-| ff_hot, 3.6 V, 125 °C | 0.0014 dB | 0.012 dB | 0.004 dB | 2.9997, 2.5001 | 6.07 nA | 0.01380 (-5.9%) | 31.2 nA | 9.16 nA rms |
-| ff_cold, 3.6 V, −40 °C | 0.0020 dB | 0.030 dB | 0.009 dB | 3.0006, 2.5011 | 9.49 nA | 0.01455 (-0.8%) | 1.9 nA | 8.99 nA rms |
+| tt, 3.3 V, 27 °C | 0.0048 dB | 0.006 dB | 0.004 dB | 2.9990, 2.4992 | 12.24 nA | 0.01413 (-3.7%) | 1.9 nA | 8.94 nA rms |
+| ss_cold, 3.0 V, −40 °C | 0.0090 dB | 0.023 dB | 0.007 dB | 2.9979, 2.4976 | 15.59 nA | 0.01423 (-3.0%) | 1.6 nA | 8.75 nA rms |
+| ss_hot, 3.0 V, 125 °C | 0.0118 dB | 0.090 dB | 0.010 dB | 2.9967, 2.4962 | 10.25 nA | 0.01336 (-8.9%) | 19.8 nA | 8.99 nA rms |
+| ff_hot, 3.6 V, 125 °C | 0.0013 dB | 0.009 dB | 0.006 dB | 2.9997, 2.5001 | 9.22 nA | 0.01376 (-6.2%) | 43.5 nA | 9.04 nA rms |
+| ff_cold, 3.6 V, −40 °C | 0.0014 dB | 0.026 dB | 0.008 dB | 3.0005, 2.5011 | 13.91 nA | 0.01442 (-1.7%) | 2.0 nA | 8.82 nA rms |
 
-Every column is from the model bench, `signoff sim signoff/gainlaw.toml model`, at the five corners on
-the design of this commit; the sign-off run judged the agreement and the two ratio terms.
+Every column is from the model bench at the five corners in the sign-off run of the design of this
+commit, which judged the agreement and the two ratio terms.
 
 The polynomial's coefficients as made, evaluated at x = 6.7, miss the design's ones (the least-squares
-polynomial with its linear term 2% higher) by 2.9 to 10.4% over the corners, the most in the quartic
+polynomial with its linear term 2% higher) by 2.3 to 8.9% over the corners, the most in the quartic
 term at ss_hot, through the squarer laws; the output gain and the transfer rows judge their effect.
 At ss_hot and 3.0 V the ja copy of Ictl is within 0.13% of its 3.6 V value at x = 9 (operating points, schematic) now that its feed
-has a cascode gate of its own, and the model's mirror-ratio term is 0.095 dB against the plan's
+has a cascode gate of its own, and the model's mirror-ratio term is 0.090 dB against the plan's
 0.10 dB budget (it was 0.54 dB with the feeds on the shared cascode gate).
 
 With its parameters at eight temperatures from −40 to 125 °C (tt, 3.3 V, `make model`), the model gives
@@ -232,29 +245,31 @@ the law's error over temperature, a 5 ms TGC ramp and the leakage:
 
 | temperature | peak error, x 4.4 to 9 | VDD current in power-down |
 |---|---|---|
-| −40 °C | +0.86 dB at x = 7.91 | 1.71 nA |
-| −15 °C | +0.78 dB at x = 7.95 | 1.73 nA |
-| 0 °C | +0.73 dB at x = 7.98 | 1.75 nA |
-| 27 °C | +0.61 dB at x = 8.04 | 1.83 nA |
-| 55 °C | −0.54 dB at x = 5.17 | 2.09 nA |
-| 85 °C | −0.70 dB at x = 5.24 | 3.42 nA |
-| 105 °C | −0.80 dB at x = 5.35 | 7.24 nA |
-| 125 °C | −0.85 dB at x = 5.57 | 21.37 nA |
+| −40 °C | +0.78 dB at x = 7.91 | 1.77 nA |
+| −15 °C | +0.71 dB at x = 7.95 | 1.80 nA |
+| 0 °C | +0.66 dB at x = 7.98 | 1.82 nA |
+| 27 °C | +0.56 dB at x = 8.04 | 1.93 nA |
+| 55 °C | −0.59 dB at x = 5.16 | 2.35 nA |
+| 85 °C | −0.74 dB at x = 5.23 | 4.42 nA |
+| 105 °C | −0.84 dB at x = 5.31 | 9.73 nA |
+| 125 °C | −0.88 dB at x = 5.48 | 27.43 nA |
 
 ![model over temperature](model_temperature.png)
 
-Along a 5 ms ramp of Ictl from 44 to 90 uA at 27 °C the output follows the exponential within −0.40 to
-+0.61 dB, at a slope of 7.71 to 9.22 dB per unit of x against 8.69 (model, quasi-static; the 173 kHz
+Along a 5 ms ramp of Ictl from 44 to 90 uA at 27 °C the output follows the exponential within −0.46 to
++0.56 dB, at a slope of 7.71 to 9.23 dB per unit of x against 8.69 (model, quasi-static; the 173 kHz
 control bandwidth adds 0.007 dB of lag on this ramp).
 
 ![TGC ramp](model_tgc_ramp.png)
 
 From the loop areas and the kit's 8.2 mV·um, the model puts the squarer loops' share of the mismatch at
-66 to 80% of what the matching bench measured for SQa, SQb and SQ2; the rest comes from each cell's IB
-sources and output copies, which it leaves out. Its residual sigma after the trim, 0.289 dB at x = 6.03, is
-below the bench's 0.501 dB for that reason. The trim's half-LSB residue alone is 0.17 dB per sigma at
-x = 4.4, since one code moves Iout by about 0.6 dB there. The figures are in the model record, section
-Mismatch.
+58 to 66% of what the matching bench measured for SQa, SQb and SQ2; the rest comes from each cell's IB
+sources and output copies. With the bench's own source sigmas (each cell's whole offset, the errors
+that grow with its input, the common and own IB errors, the ratios and the output gain) the model's
+sensitivities add to 0.439 dB at x = 6.05, against the bench's own sum of 0.446 dB there, and the bench
+measures 0.367 dB, which its sources taken sample by sample give within 1%. The trim's half-LSB
+residue alone is 0.26 dB per sigma at x = 4.4, since one code moves Iout by about 0.84 dB there. The
+figures are in the model record, section Mismatch (`make model`, tt, core extracted).
 
 ## Noise
 
@@ -263,9 +278,9 @@ Output current noise from .noise of the whole macro at tt, 27 °C, with the core
 
 | x | Iout | noise, 30 to 80 kHz | signal to noise |
 |---|---|---|---|
-| 4.4 | 1.00 uA | 7.8 nA rms | 42.2 dB |
-| 6 | 4.91 uA | 9.1 nA rms | 54.7 dB |
-| 9 | 104.8 uA | 51.6 nA rms | 66.1 dB |
+| 4.4 | 0.99 uA | 7.7 nA rms | 42.2 dB |
+| 6 | 4.88 uA | 8.9 nA rms | 54.7 dB |
+| 9 | 104.2 uA | 42.3 nA rms | 67.8 dB |
 
 ![noise density](model_noise.png)
 

@@ -279,18 +279,137 @@ current in SQa and SQb, narrower loads) took the residual sigma from 2.0 to 0.50
 sample to 1.29 dB from the nominal design, with the table in the Matching record (Resizing attempts).
 The budget needs about 0.30 to 0.34 dB. Current lowers the variance only as 1/I, which would take the
 chain far past 800 uA, and stacks would cut only the PMOS share while tripling the gate on pb, which the
-wake-up cannot slew in 10 us. The mismatch rows stay unmet with their best figures.
+wake-up cannot slew in 10 us. The mismatch rows stayed unmet after these four attempts. The fifth, on
+the bias master below, met the row at 27 C.
 
-**SQo's offset against the trim range.** With SQo's devices at L = 20 um its offset sigma is 87 nA, above
-the 64 nA that four sigma inside the DAC's half range needs. The chosen codes spread with a sigma of 9
-codes and stay inside the range in all 30 samples.
+**Common error of the bias master.** Every cell's IB is a copy of pb, so the mismatch of the
+reference diode, the pb master and the pb diode moves every IB together, and the one-point trim at
+x = 4.4 leaves it at the top of the span, where Iout goes as about IB^-7. With those devices at
+L = 8 um the bias_master bench read 0.66% sigma of IB (30 samples, tt, schematic). They are now 20 um
+units, in stacks of three (w = 15) for the reference diode and its twelve master branches, and the
+pb diode is twelve units of the cells' own IB source and cascode, which keeps the copy ratio within
+0.02% at the five corners without a trimmed width. The bench now reads 0.14% (30 samples) and 0.13%
+(150 samples). Stacks of two gave 0.16% over 150 samples.
+
+The first resize kept the reference diode's gate on nb. Its 16,800 um^2 of added gate had to be charged
+from zero by the 10 uA reference after every power-down, and the hold ended 3.4 us later (ss_hot, 3.6 V,
+x = 6). The reference diode and the master now have a gate of their own, nm, which stays up in
+power-down on the reference current, with the diode's cascodes bypassed until about 2 us after a
+release. nb is a cascoded unit diode fed by four copies of the cells' IB unit, and the loss sense and
+the pb boost take nsense, a unit diode fed from pc, because nb comes up only after pb. The boost now
+ends with the precharge phase. Cut when the ramp tripped, its old unit geometry left pb 1 mV off the
+master's level, and OUT came out of the hold 14% high at x = 9 (wakeup_time_x9 10.1 us at ss_hot, 3.6
+V). With the large capacitance on nm a 1 us drop of the reference sagged nm by only 0.2 V, which the
+loss sense did not see, and OUT overshot by 31 dB on the return (biasloss, ss_hot). The pin now reaches
+nm through 60 kOhm, so a lost reference pulls the pin 0.6 V below nm at once, and a small inverter on
+the pin clamps nsense. A clamp on nb itself kicked OUT up by about 13 dB before the hold started (a deck
+cut from the biasloss bench, ss_hot), and cutting nb's feed instead read 2.07 dB at tt. With nsense
+clamped, biasloss_drop reads 0.24 to 0.72 dB at the five corners. This departs from the specification's
+power-down of the bias distribution, which clamps every gate to a rail: nm is held near its level by the
+reference's own current instead, while every branch from VDD is still cut (powerdown_current 0.044 uA at
+ff_hot).
+
+**Centring after the bias resize.** The old pb diode (w = 10, l = 8) let the cells' sources run about
+0.2% above their design current, and the law had been centred on that. With the master's copy ratio
+exact the typical error at tt moved from -0.40 to +0.61 dB to -0.26 to +0.85 dB (transfer bench, tt,
+core extracted), which would have eaten the margin of the mismatch row at the top of the span. The
+master's stacks are 0.3% wider and the output diode 1% wider (gain 8.36 in place of 8.45), which gives
+-0.47 to +0.56 dB at tt, -1.16 dB at ss_hot and 3.0 V and +0.87 dB at ff_cold and 3.6 V. The trim
+target follows the design's own error at x = 4.4, now -0.15 dB.
+
+**SQo's offset against the trim range.** With SQo's devices at L = 20 um its offset sigma is 87 nA, and
+the DAC's 8 nA step gave only -261 to +253 nA, 2.9 sigma. Over the 30 mismatch samples the chosen codes
+spread with a sigma of 9.21 codes (21 to 55). The string current is now 0.86 uA, a copy of 0.32 of the pb
+unit in place of 0.2, so the step is 12.1 nA and the DAC spans -387 to +376 nA at tt (trimdac block bench,
+schematic), which holds four sigma (348 nA) in the half range. A longer unit resistor was not tried,
+because it adds both resistance and junction capacitance to a string that recharges on the same current
+after a release. The trim search alone on the same 30 samples (tt, core extracted) now picks codes 24 to
+47 with a sigma of 6.14 codes, and the largest step is 1.08 LSB. The cost is resolution at the trim point,
+where one code moves Iout by 0.78 to 0.89 dB against 0.55 to 0.62 dB before, so the trim's residue at
+x = 4.4 reaches 0.42 dB. The pair's wider swing compresses the end codes a little more (smallest step 0.91
+LSB at ss_cold, 0.96 before), and the step over the whole range moves x1.22 at -40 C and x0.82 at 125 C,
+against x1.24 and x0.80 before. The string settles within 1.4 to 2.2 us of a release at the five corners,
+inside the 4.95 us hold.
 
 ## Benches and simulator
 
 **DC sweeps fall back to gmin stepping.** Under the compatibility mode that signoff selects for the kit,
 every point of a DC sweep of the macro needed gmin stepping (about 1 s a point, 3 minutes a sweep). The
-transfer and mismatch benches ramp ICTL over 40 ms in a transient instead. At tt the ramp matched a DC
-sweep within 0.003 dB at every x (run in scratch, both on the schematic).
+transfer and mismatch benches ramp ICTL in a transient instead, first over 40 ms and now over 20 ms (ramp
+length, below). At tt the 40 ms ramp matched a DC sweep within 0.003 dB at every x (run in scratch, both
+on the schematic).
+
+**Slow fallback of every operating point.** No operating point of the macro converges by the direct
+Newton iteration (still open after 2000 iterations at tt, x = 3.2), so each one falls back to dynamic
+gmin stepping. With every node given its solution as a .nodeset the iteration converges in 5 steps. With
+the nodes of the core, the scaler or the trim DAC left free and every other node set it still fails, and
+with those of the bias, wake, summer or output stage left free it converges in 19 to 36 steps, so the
+trouble lies in the squarer loops, the scaler's mirrors and the trim DAC. The cost came from itl2, which
+caps every gmin step and was set to 500 for the DC sweeps of the block benches. The stepping then took
+3102 iterations at tt (14 s), and 805 (4.8 s) with the default. The sign-off configuration no longer sets
+itl2, and benches/schematic.toml, whose block benches sweep DC, keeps it. The new operating points are
+the old ones within 19 uV at every node and within 2e-7 of Iout, at x = 3.2 at tt and at x = 4.4, 6 and 9
+at tt, ss_hot and ff_cold (the largest differences on the wake block's boost columns, whose sinks are
+cut). Gmin stepping starts from zero whether or not the direct iteration ran first, so these figures hold
+with and without noopiter. The other benches printed the same figures at tt within 0.1% (biasloss
+settle_us 7.2726 to 7.2774 us the largest), and the wake-up and model benches the same at ss_hot. Tried
+and not kept, at tt and x = 3.2: noopiter (704 iterations, but the powered-down start of the wake-up
+bench converges directly in 43 iterations and took 548 under it, and the wake-up figures moved by up to
+0.2% and 0.01 dB), gminsteps=10 (the spice3 ladder failed and fell to source stepping), gminsteps=0
+(source stepping, 14,091 iterations), rshunt=1e12 (2329 iterations, and it moved Iout by 0.003 dB), KLU
+(1156 iterations in 3.3 s, but only 5% faster on the wake-up transient) and .nodeset on one block at a
+time. A start from uic was not tried again.
+
+**Ramp length.** The ramp lags the static transfer in proportion to its speed. The reference is a deck on
+the same netlist (core extracted) that holds ICTL at x = 3.24, 4.4, 4.8, 5.5, 6.2, 7, 8, 8.8 and 9 for 1
+ms each and reads Iout at the end of each hold. The middle and the end of every hold agree to seven
+digits. A 10 ms ramp with 5 us steps read -0.0134, -0.0111 and -0.0162 dB at x = 4.4 at tt, ss_cold and
+ss_hot (corner supply), and -0.0039 to -0.0047 dB at x = 9, and the 40 ms ramp a quarter of that. The
+transfer and mismatch benches now ramp over 20 ms with 50 us steps (424 points against 2018). Their worst
+difference from the static points is -0.0075 dB at tt, -0.0064 dB at ss_cold and -0.0088 dB at ss_hot,
+each at x = 4.4 (`signoff sim` transfer at the corner's supply, core extracted). At x = 3.24, the low end
+of the stretch span, it is -0.0104 dB at tt. Steps of 100 us added 0.003 dB at tt. Points 0.015 apart in
+x left the first point of the stretch span up to 0.015 above x = 3.24, where the error is steep, and
+moved that figure by 0.03 dB, so the ramp has corners at x = 3.241, 4.401 and 9 that put a point at each
+end of the spans. The transfer figures moved by at most 0.004 dB (err_peak_db 0.6096 to 0.6076 dB at tt,
+1.2631 to 1.2667 dB at ss_hot and 3.0 V, 0.6768 to 0.6749 dB at ss_cold and 3.0 V, 1.1411 to 1.1392 dB at
+ff_cold and 3.6 V). The mismatch bench with two samples kept its codes (30 and 55), trim steps and
+residues, and its errors at 27, 125 and -40 C grew by 0.003 to 0.004 dB.
+
+**Cost of a sign-off run.** The table gives one run of each bench at tt (`signoff sim
+signoff/gainlaw.toml BENCH --corner tt -j 1`, core extracted, two runs at a time on a machine shared with
+other jobs; the mismatch bench with --samples 2), as ngspice's time in the run folder, before and after
+the changes in this section. The model bench and the transfer bench at tt run again under the faults.
+
+| bench | runs | s a run, before | s a run, after | CPU s, before | CPU s, after |
+|---|---|---|---|---|---|
+| transfer | 11 | 53 | 12 | 583 | 132 |
+| mismatch | 30 | 207 | 91 | 6210 | 2730 |
+| wakeup | 30 | 103 | 72 | 3090 | 2160 |
+| powerdown | 5 | 19 | 9 | 95 | 45 |
+| supply | 1 | 23 | 10 | 23 | 10 |
+| startup | 5 | 155 | 86 | 775 | 430 |
+| step | 5 | 84 | 38 | 420 | 190 |
+| model | 5 | 119 | 75 | 595 | 375 |
+| bandwidth | 1 | 25 | 6 | 25 | 6 |
+| biasloss | 5 | 112 | 79 | 560 | 395 |
+| all | 98 | | | 12376 | 6473 |
+
+`signoff run` hands the 98 runs, in the order of the rows, to as many workers as the machine has cores.
+On 8 cores that gives 1579 s for the rows before and 837 s after if every corner ran as fast as tt, and
+the faults add about 270 and 180 s (model_mirrors reruns the model bench at five corners on four cores).
+The slow corners take 15 to 30% longer than tt (transfer, 61 to 69 s against 53 s before). The rows of
+the recorded clean-clone run of ed3b7ea took 2688 s with another job on the machine, 1.7 times this
+estimate. At that ratio the whole `.ci/run` comes to about 30 minutes, and to about 20 minutes at the
+speed of tt. No whole run has been made since. The mismatch sample now spends about 50 s of its 91 s in
+the trim search, and steps of 1 us there gained 5 s while moving Iout at some codes by 0.1%, so it keeps
+0.5 us. At the wake-up bench the operating points are now a small share of the 72 s, and saving only
+the vectors that the post reads changed no figure. Steps of 40 ns cut its points from 5653 to 3562 but not
+its time (tt, 3.0 V) and moved the overshoot by 0.04 dB, so its steps stay at 20 ns. In the model bench
+80 us steps on the block and macro ramps moved agree_db by 1.1% at tt and 2.9% at ss_hot and were not
+kept. A whole `signoff run signoff/gainlaw.toml` of the design with the resized bias master then took
+2058 s for its rows with two 30-sample runs and other wake-up runs on the same 8 cores (load about 13),
+so the idle figure is still an estimate.
 
 **Start-up bench read a wrong state as settled.** A trim pin source written as
 `v(vdd) * {floor(code/1)-2*floor(code/2)}` is pasted without parentheses, so TRIM0 to TRIM4 sat at 73.6 to
@@ -306,9 +425,9 @@ x = 5 at code 32, and the bench's trim after the sweep could not restore it. The
 cancels SQo's zero-input offset before each sample's sweep, so that it measures the chain's offsets.
 
 **Operating points of the trim search.** Each transient of the mismatch bench starts with an operating
-point that needs about 19 s of gmin stepping, and raising itl1 or gminsteps did not help. A start from
-uic ended in a wrong state at 1.5 mA. The search steps every code in one transient, so a sample costs four
-operating points.
+point that falls back to gmin stepping (about 19 s at first, 5 s since itl2 is no longer set), and
+raising itl1 or gminsteps did not help. A start from uic ended in a wrong state at 1.5 mA. The search
+steps every code in one transient, so a sample costs four operating points.
 
 **Trapezoidal ringing.** The current through OUT's ammeter alternated between 4.2 and 5.4 uA from one
 time point to the next at x = 6, with every node voltage steady. The benches use gear integration.
@@ -350,8 +469,9 @@ ICTL source has none, so the first noise run failed. The noise deck sets it with
 `alter @ictl_src[acmag] = 1` before the analysis, which leaves the fixture as the other benches use it.
 
 **Cost of a noise point.** Each .noise point starts from an operating point that falls back to gmin
-stepping (about 1 min 45 s under load); itl1 did not shorten it. The model bench takes one point (x = 6)
-in CI and `make model` three (x = 4.4, 6 and 9).
+stepping (about 1 min 45 s under load); itl1 did not shorten it, and dropping itl2 did (11 s for the
+noise deck at tt, Benches and simulator). The model bench takes one point (x = 6) in CI and `make model`
+three (x = 4.4, 6 and 9).
 
 **Mirror-ratio row.** The polynomial's coefficients as made differ from the design's ones (now the
 least-squares ones with the linear term 2% higher) by 2.9 to 10.4% over the corners (quartic term, evaluated at x = 6.7), mostly through the squarer laws, which the

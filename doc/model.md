@@ -13,14 +13,14 @@ transistor sweep of the same run.
 
 | temperature | peak error, x 4.4 to 9 | at x | model against transistors | VDD current in power-down | OUT in power-down |
 |---|---|---|---|---|---|
-| -40 C | +0.86 dB | 7.91 | 0.004 dB | 1.71 nA | 23.3 pA |
-| -15 C | +0.78 dB | 7.95 | 0.004 dB | 1.73 nA | 23.9 pA |
-| 0 C | +0.73 dB | 7.98 | 0.004 dB | 1.75 nA | 24.3 pA |
-| 27 C | +0.61 dB | 8.04 | 0.005 dB | 1.83 nA | 25.0 pA |
-| 55 C | -0.54 dB | 5.17 | 0.005 dB | 2.09 nA | 25.7 pA |
-| 85 C | -0.70 dB | 5.24 | 0.006 dB | 3.42 nA | 28.1 pA |
-| 105 C | -0.80 dB | 5.35 | 0.005 dB | 7.24 nA | 39.8 pA |
-| 125 C | -0.85 dB | 5.57 | 0.005 dB | 21.37 nA | 104.1 pA |
+| -40 C | +0.78 dB | 7.91 | 0.004 dB | 1.77 nA | 23.3 pA |
+| -15 C | +0.71 dB | 7.95 | 0.004 dB | 1.80 nA | 23.9 pA |
+| 0 C | +0.66 dB | 7.98 | 0.004 dB | 1.82 nA | 24.3 pA |
+| 27 C | +0.56 dB | 8.04 | 0.005 dB | 1.93 nA | 25.0 pA |
+| 55 C | -0.59 dB | 5.16 | 0.005 dB | 2.35 nA | 25.7 pA |
+| 85 C | -0.74 dB | 5.23 | 0.006 dB | 4.42 nA | 28.1 pA |
+| 105 C | -0.84 dB | 5.31 | 0.006 dB | 9.73 nA | 39.8 pA |
+| 125 C | -0.88 dB | 5.48 | 0.005 dB | 27.43 nA | 104.1 pA |
 
 ## TGC ramp
 
@@ -28,8 +28,8 @@ Ictl ramps from 44 to 90 uA in 5 ms at 27 C, so the output should rise 40 dB alo
 exponential. The model is quasi-static. The control bandwidth of the transistors, 173 kHz at x = 6
 (bandwidth row, sign-off run at tt), delays the output by about 0.92 us, which is 0.00085 of x, or 0.0074 dB, on this ramp.
 
-The output's error over the ramp runs from -0.40 to +0.61 dB, and its
-slope from 7.71 to 9.22 dB per unit of x against 8.69 for
+The output's error over the ramp runs from -0.46 to +0.56 dB, and its
+slope from 7.71 to 9.23 dB per unit of x against 8.69 for
 the exact law.
 
 ![TGC ramp](model_tgc_ramp.png)
@@ -43,9 +43,9 @@ is positive.
 
 | x | Iout | noise, 30 to 80 kHz | signal to noise |
 |---|---|---|---|
-| 4.4 | 1.00 uA | 7.763 nA rms | 42.2 dB |
-| 6 | 4.91 uA | 9.083 nA rms | 54.7 dB |
-| 9 | 104.79 uA | 51.644 nA rms | 66.1 dB |
+| 4.4 | 0.99 uA | 7.679 nA rms | 42.2 dB |
+| 6 | 4.88 uA | 8.940 nA rms | 54.7 dB |
+| 9 | 104.18 uA | 42.301 nA rms | 67.8 dB |
 
 ![noise density](model_noise.png)
 
@@ -63,20 +63,51 @@ one-point trim does, and the trim's residue is half an LSB, uniform.
 | SQa loop, 0.71 mV | 0.174 |
 | SQb loop, 0.58 mV | 0.160 |
 | SQ2 loop, 1.00 mV | 0.066 |
-| SQo loop, 0.90 mV | 0.023 |
-| ratio_a, 0.18% | 0.147 |
-| ratio_2, 0.32% | 0.058 |
-| ratio_1, 0.39% | 0.033 |
-| interstage, 0.24% | 0.093 |
-| summer_b, 0.28% | 0.054 |
-| summer_2, 0.45% | 0.040 |
-| trim residue, 2.37 nA | 0.173 |
+| SQo loop, 0.90 mV | 0.024 |
+| ratio_a, 0.16% | 0.131 |
+| ratio_2, 0.25% | 0.045 |
+| ratio_1, 0.27% | 0.023 |
+| interstage, 0.17% | 0.066 |
+| summer_b, 0.19% | 0.037 |
+| summer_2, 0.35% | 0.031 |
+| trim residue, 3.53 nA | 0.256 |
 
-Together they give a residual sigma of 0.289 dB at its peak, x = 6.03, at 27 C.
+Together they give a residual sigma of 0.278 dB at its peak, x = 5.88, at 27 C.
 
-The matching bench, from each cell's whole offset at zero input, read 0.257, 0.199, 0.100
-dB per sigma for SQa, SQb, SQ2; the loop's threshold term alone gives 68%, 80%, 66% of that.
+The matching bench, from each cell's whole offset at zero input, read 0.262, 0.249, 0.114
+dB per sigma for SQa, SQb, SQ2; the loop's threshold term alone gives 66%, 64%, 58% of that.
 The rest is the mismatch of each cell's IB sources and output copies, which this estimate leaves
-out; the bench's own residual sigma peaks at 0.501 dB, above this 0.289 dB.
+out; the bench's own residual sigma peaks at 0.367 dB, above this 0.278 dB.
+
+The same model carries the matching bench's own source sigmas (each cell's whole offset, the
+errors that grow with a cell's input, the common error of every IB from the bias master, the
+ratios and the output gain) to Iout through its own sensitivities:
+
+| source, sigma from the matching bench | dB per sigma at x = 6.05 after the trim |
+|---|---|
+| SQa offset, 45.9 nA | +0.258 |
+| SQb offset, 68.0 nA | +0.239 |
+| SQ2 offset, 37.1 nA | -0.114 |
+| SQo offset, 95.0 nA | -0.008 |
+| SQa error growing with its input, 34.0 nA | +0.142 |
+| SQb error growing with its input, 32.6 nA | +0.074 |
+| SQ2 error growing with its input, 20.2 nA | -0.051 |
+| SQo error growing with its input, 32.7 nA | +0.062 |
+| common IB, 0.14% | -0.058 |
+| SQa's own IB, 0.10% | -0.029 |
+| SQb's own IB, 0.09% | -0.013 |
+| SQ2's own IB, 0.12% | +0.010 |
+| SQo's own IB, 0.08% | -0.006 |
+| ratio_a, 0.16% | +0.094 |
+| ratio_2, 0.25% | -0.045 |
+| ratio_1, 0.27% | +0.023 |
+| interstage, 0.17% | +0.049 |
+| summer_b, 0.19% | +0.027 |
+| summer_2, 0.35% | -0.031 |
+| gain, 0.94% | +0.066 |
+
+They add in power to 0.439 dB at x = 6.05 (peak 0.440 dB at x = 6.17), against 0.446 dB for the bench's own sum of the same sources there. The
+bench measures 0.367 dB over its 30 samples, whose draws of the sources are not quite
+independent: taken sample by sample, the sources give 0.371 dB (Matching record).
 
 ![model over temperature](model_temperature.png)
