@@ -9,6 +9,10 @@ vpd npd 0 dc 0
 * comment gives the length
 iramp_src 0 nctl pwl(0 0 0.1m 0 0.24041096m 0.41u 4.2130137m 12.01u 19.9630137m 58u 20.1m 58.4u)
 
+* klu solves the macro's matrix about a quarter faster than sparse, with the same figures to
+* 1e-6 dB on a mismatch sample (design notes, benches and simulator)
+.options klu
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -14,6 +14,10 @@ iramp_src 0 nctl pwl(0 0 0.1m 0 0.24041096m 0.41u 4.2130137m 12.01u 19.9630137m 
 * proportion to its speed, most at x = 4.4 and ss_hot, so 20 ms is about the shortest that
 * stays within 0.01 dB of static points at every x; 50 us steps add under 0.001 dB
 * (design notes, benches and simulator)
+* klu solves the macro's matrix about a quarter faster than sparse, with the same figures to
+* 1e-6 dB on a mismatch sample (design notes, benches and simulator)
+.options klu
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -411,6 +411,18 @@ kept. A whole `signoff run signoff/gainlaw.toml` of the design with the resized 
 2058 s for its rows with two 30-sample runs and other wake-up runs on the same 8 cores (load about 13),
 so the idle figure is still an estimate.
 
+**CI time on a shared machine.** A clean-clone `.ci/run` of cea877c started on an idle machine, with
+two helpers' niced runs joining it a few minutes later, had taken over 95 minutes when it was read. Each
+mismatch sample took 666 to 1067 s in it against about 220 to 350 s alone (copies of sample 1's deck run
+outside CI while the machine was loaded), and each wake-up run 993 to 1712 s against 314 to 475 s, so eight
+runs at once share the machine at about a third of their own speed. A deck holds about 1.1 GB and takes
+about 70 s to load before its first analysis. KLU in place of Sparse cut the mismatch sample's transient
+time from 138 to 102 s with every figure equal to 1e-6 dB, and the wake-up run's from 290 to 196 s with
+the settling time 0.007 us shorter (ss_hot, 3.6 V), so the transfer and mismatch benches use it. 100 us
+steps on the three sweeps and a 4 us hold in the trim search moved the worst error by 0.003 dB and the trim
+residue by 0.013 dB, and 50 ns steps at the wake-up bench moved the settling time by 0.025 us; none of
+these was kept.
+
 **Start-up bench read a wrong state as settled.** A trim pin source written as
 `v(vdd) * {floor(code/1)-2*floor(code/2)}` is pasted without parentheses, so TRIM0 to TRIM4 sat at 73.6 to
 4.6 V and the start-up settled 7.3 dB low, and the post settled each case against its own end. The bits
