@@ -72,9 +72,14 @@ matching: tools
 CROSSINGS := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low ss_cold_high
 CROSSING_BENCHES := squarer squarer_step loopstep bias wake scaler summer trimdac outstage startup
 
+# the wake-up at x = 6 alone at the mixed-process corners, into its own folder
+MIXED := sf_cold_low sf_cold_high sf_hot_low sf_hot_high fs_cold_low fs_cold_high fs_hot_low fs_hot_high
+
 crossings: tools
 	$(call sweep,benches/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),build/crossings)
-	$(PYTHON) -m gainlaw.blocks --crossings build/crossings $(CROSSING_BENCHES) > doc/crossings.md
+	$(call sweep,benches/crossings.toml,wakeup,$(MIXED),build/crossings/mixed)
+	cp build/crossings/mixed/wakeup.txt build/crossings/wakeup.txt
+	$(PYTHON) -m gainlaw.blocks --crossings build/crossings $(CROSSING_BENCHES) wakeup > doc/crossings.md
 
 # the model's parameters at eight temperatures, then its fine sweeps, TGC ramp, noise and mismatch,
 # recorded in doc/model.md with its plots

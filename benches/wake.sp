@@ -9,6 +9,7 @@ vpdin pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpdin pdsrc pdin 1k
 
 xwake vdd 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
+cpre pre 0 0.2p
 xbias vdd 0 iref pdr pdrb pb pc nb nc kd nsense bias
 
 * loads of the other blocks
@@ -31,10 +32,13 @@ tran 5n 16u
 meas tran tpd when v(pd)={vdd/2} fall=1
 meas tran tpdr when v(pdr)={vdd/2} fall=1
 meas tran thold when v(hold)={vdd/2} fall=1
+meas tran tpre when v(pre)={vdd/2} fall=1
 meas tran iref_peak_v max v(iref) from=1u to=16u
 let hold_delay_us = (thold - 1.005u)*1e6
+let pre_delay_us = (tpre - 1.005u)*1e6
+let pre_share = (tpre - 1.005u)/(thold - 1.005u)
 let pd_delay_ns = (tpd - 1.005u)*1e9
 let bias_pd_delay_ns = (tpdr - 1.005u)*1e9
-print hold_delay_us pd_delay_ns bias_pd_delay_ns
+print hold_delay_us pre_delay_us pre_share pd_delay_ns bias_pd_delay_ns
 .endc
 .end

@@ -3,12 +3,13 @@ umbra-gainlaw wake-up after long and short power-downs, and power-down entry, at
 .param ictl=60u code=32 long=1
 .include $ROOT/benches/fixture.inc
 
-* long power-down until 1 us, then pulses of 0.1, 1 and 10 us during operation, each release
+* long power-down until 1 us, then pulses of 0.1, 0.5, 1 and 10 us during operation, each release
 * followed by 20 us, so that a slow release is measured rather than cut off
 vpd npd 0 pwl(0 {vdd*long} 1u {vdd*long} 1.01u 0
 + 21u 0 21.01u {vdd} 21.1u {vdd} 21.11u 0
-+ 41.1u 0 41.11u {vdd} 42.1u {vdd} 42.11u 0
-+ 62.1u 0 62.11u {vdd} 72.1u {vdd} 72.11u 0)
++ 41.1u 0 41.11u {vdd} 41.6u {vdd} 41.61u 0
++ 61.6u 0 61.61u {vdd} 62.6u {vdd} 62.61u 0
++ 82.6u 0 82.61u {vdd} 92.6u {vdd} 92.61u 0)
 
 * the reference run keeps pd low from the operating point, as the transfer bench does
 .control
@@ -24,7 +25,7 @@ write wakeup_ref.raw iout ictl
 alterparam long = 1
 reset
 save i(vmout) v(npd)
-tran 10n 92.2u 0 20n
+tran 10n 112.7u 0 20n
 let iout = i(vmout)
 let pd = v(npd)
 write wakeup.raw iout pd

@@ -143,10 +143,10 @@ def between(times, values, start, end):
     return [time for time, _ in picked], [value for _, value in picked]
 
 
-def peak_ratio(times, values, event, window):
-    """Peak in the `window` after an event over the peak in the `window` before it."""
+def peak_ratio(times, values, event, window, after_window=None):
+    """Peak in the `after_window` (default `window`) after an event over the peak in the `window` before it."""
     _, before = between(times, values, event - window, event)
-    _, after = between(times, values, event, event + window)
+    _, after = between(times, values, event, event + (window if after_window is None else after_window))
     if max(before) <= 0:
         raise MeasureError(f"no positive value before {event:g} s")
     return max(after) / max(before)

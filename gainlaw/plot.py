@@ -105,7 +105,7 @@ def wakeup(folder, png_path):
         axis.plot([time * 1e6 for time in times], [value * 1e6 for value in output], linewidth=0.8, label=name.replace("_vdd_", " "))
     axis.set_xlabel("time (us)")
     axis.set_ylabel("Iout (uA)")
-    axis.set_title("releases after a long power-down and after 0.1, 1 and 10 us ones, x = 6, extracted core")
+    axis.set_title("releases after a long power-down and after 0.1, 0.5, 1 and 10 us ones, x = 6, extracted core")
     axis.title.set_fontsize(9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6, ncol=2)

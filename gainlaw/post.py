@@ -102,7 +102,7 @@ def mismatch(folder):
     return figures
 
 
-WAKE_RELEASES = 4
+WAKE_RELEASES = 5
 FINAL_WINDOW = 2e-6
 ENTRY_WINDOW = 1e-6
 
@@ -140,7 +140,13 @@ def releases(path):
         settle = measure.settle_time(segment_times, segment_output, release, final, 1.0)
         overshoot = measure.overshoot_db(segment_times, segment_output, release, final)
         results.append((settle, overshoot, final))
-    entries = [round(measure.peak_ratio(times, output, rise, ENTRY_WINDOW), ENTRY_DIGITS) for rise in rises]
+    # an entry is judged only while PD is high, because a pulse shorter than the window ends in a
+    # release whose own overshoot belongs to that release
+    entries = []
+    for rise in rises:
+        release = min([fall for fall in falls if fall > rise], default=times[-1])
+        ratio = measure.peak_ratio(times, output, rise, ENTRY_WINDOW, min(ENTRY_WINDOW, release - rise))
+        entries.append(round(ratio, ENTRY_DIGITS))
     return results, entries
 
 

@@ -26,10 +26,20 @@ xsq2 vdd vss j2 o2 pd pdb pre pb pc nb squarer_own n=2 ws=25.357
 xsqo vdd vss jo oo pd pdb pre pb pc nb squarer n=5
 
 * ua pulled down by one unit while pre is high after a release. sqa's output alone slewed the
-* u mirror's gates from the power-down clamp for up to 10 us. three units took ua past its final
-* value and left a slow climb back after pre.
+* u mirror's gates from the power-down clamp for up to 10 us. the sink stops itself once a replica
+* of the diode, its gate on ua, draws more than a small reference, so a gate still near its level
+* after a short power-down is left alone. run for the whole of pre it took ua 100 mV under its level
+* after a 1 us pulse, and three units took it past its level on every release.
+* replica w=10 l=4, about half the diode's w/l, against a w=0.42 l=20 unit from nb
+xrua qua ua vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xiua qua pre iua vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisua iua nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkqua qua pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvnua qbua qua vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvpua qbua qua vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpua ua pre pua vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpuas pua nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpub pua qbua pub vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpuas pub nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamp
 xcua ua pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,15 +33,15 @@ xmi8p pd senseb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=
 xmi9n pdb pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi9p pdb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* timer ramp, a fifth of a unit into the capacitor
+* timer ramp, about a quarter of a unit into the capacitor
 * 30 x 30 um holds OUT until the chain has settled after a release into a bias that is already up,
 * as after a loss of the reference. 18 x 18 um let OUT overshoot by 38 dB, 24 x 24 um by 3.4 dB.
-xmtc1 tc1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtc1 tc1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=8 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xmtc2 ramp pc tc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmtd ramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* once hold falls the ramp is pulled to vdd, which latches the trip and leaves the sense inverter with no bias
+* once hold falls the ramp is pulled to vdd, which latches the trip
 xmtl1 tl1 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtl3 tl3 lost tl1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtl2 ramp hold tl3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,22 +69,26 @@ xmtb ramp lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * with no bias the scaler's cascode is off, so ICTL is clamped to vss to keep the pin inside the rails
 xmcl ictl lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* precharge phase, high from the release until the ramp passes about a threshold, some us before
-* the hold ends. the interstage gates are pulled down meanwhile, because the chain's own small currents
-* slewed them from their power-down clamps past the hold. the weak pmos limits the crowbar current.
-* w=14 ends pre a little earlier than w=8 did: with ob brought to its level, ua's pull-down running
-* on took u and SQb past their level and OUT overshot 2.1 dB at ff_cold, 3.0 v; w=40 cut the ua
-* precharge short at ss_hot, 3.6 v, and the release took 10.1 us.
-xmp1n prx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmp1p prx ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharge phase, high from the release until the ramp passes one nmos gate-source voltage, about
+* half of the hold. the hold's sense below stacks two such voltages on the same ramp, so pre takes
+* a fixed share of the hold at every corner and supply. the interstage gates are pulled down
+* meanwhile, because the chain's own small currents slewed them from their power-down clamps past the
+* hold, and each pull-down stops itself at its gate's level.
+* the pull-up is a tenth of a unit from pb, and held high in power-down, while pb is off
+xmp0p prx pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1p prx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1n prx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2n prb prx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2p prb prx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3n pre prb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3p pre prb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense inverter, long channels to limit crowbar current on the slow ramp
-xms1n sx ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms1p sx ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* hold sense, two nmos gate-source voltages on the ramp against the same tenth of a unit. an inverter
+* whose threshold followed vdd made the hold 1.1 us longer at 3.6 v than at 3.0 v
+xms0p sx pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1p sx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1n sx ramp hs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1d hs hs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms2n ready sx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2p ready sx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -158,6 +162,7 @@ cw_pdy pdy vss 15f
 cw_pdh pdh vss 10f
 cw_ramp ramp vss 15f
 cw_sx sx vss 10f
+cw_prx prx vss 10f
 cw_ready ready vss 15f
 cw_hf hf vss 10f
 cw_hfs hfs vss 10f

@@ -156,18 +156,18 @@ def test_mismatch_short_trim_sweep_fails(tmp_path):
     assert post.main(["post", "mismatch", str(tmp_path)]) == 1
 
 
-WAKE_RELEASE_TIMES = (1e-6, 19e-6, 37e-6, 55e-6)
-WAKE_ENTRY_TIMES = (18e-6, 36e-6, 54e-6)
-WAKE_END = 72e-6
+WAKE_RELEASE_TIMES = (1e-6, 19e-6, 37e-6, 55e-6, 73e-6)
+WAKE_ENTRY_TIMES = (18e-6, 36e-6, 54e-6, 72e-6)
+WAKE_END = 90e-6
 
 
-def wake_case(path, final=5e-6, tau=0.5e-6, bump=None, kick=None):
-    """PD released four times and entered three times; each release rises 2 us after PD falls."""
-    times = [WAKE_END * k / 7200 for k in range(7201)]
+def wake_case(path, final=5e-6, tau=0.5e-6, bump=None, kick=None, release_times=WAKE_RELEASE_TIMES):
+    """PD released five times and entered four times; each release rises 2 us after PD falls."""
+    times = [WAKE_END * k / 9000 for k in range(9001)]
     output = []
     enable = []
     for time in times:
-        released = [release for release in WAKE_RELEASE_TIMES if release <= time]
+        released = [release for release in release_times if release <= time]
         entered = [entry for entry in WAKE_ENTRY_TIMES if entry <= time]
         if not released or (entered and entered[-1] > released[-1]):
             enable.append(3.3)
@@ -181,8 +181,8 @@ def wake_case(path, final=5e-6, tau=0.5e-6, bump=None, kick=None):
         current = 1e-12
         if time >= release + 2e-6:
             current = final * (1 - math.exp(-(time - release - 2e-6) / tau))
-        if bump is not None and release == WAKE_RELEASE_TIMES[bump[0]]:
-            current += final * bump[1] * math.exp(-(((time - release - 4e-6) / 1e-6) ** 2))
+        if bump is not None and release == release_times[bump[0]]:
+            current += final * bump[1] * math.exp(-(((time - release - bump[2]) / 1e-6) ** 2))
         output.append(max(current, 1e-12))
     write_raw(path, {"time": times, "iout": output, "pd": enable}, "Transient Analysis")
 
@@ -201,13 +201,13 @@ def test_wakeup_settling_of_every_release(tmp_path):
     assert figures["overshoot_db"] < 0.001
     assert figures["settled_err_db"] < 0.01
     assert figures["entry_peak_ratio"] <= 1.0
-    for number in range(1, 5):
+    for number in range(1, 6):
         assert abs(figures[f"settle_release{number}_us"] - expected * 1e6) < 0.02
 
 
 @pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
 def test_wakeup_takes_the_worst_release(tmp_path, first, second):
-    wake_set(tmp_path, bump=(first, 0.8))
+    wake_set(tmp_path, bump=(first, 0.8, 4e-6))
     figures = post.wakeup(str(tmp_path))
     assert figures[f"overshoot_release{first + 1}_db"] > 1.0
     assert figures[f"overshoot_release{second + 1}_db"] < 0.001
@@ -220,6 +220,15 @@ def test_wakeup_settled_current_against_the_reference(tmp_path):
     assert abs(figures["settled_err_db"] - 20 * math.log10(5.5 / 5)) < 0.01
     assert abs(figures["settled_ratio"] - 5 / 5.5) < 1e-4
     assert abs(figures["final_ua"] - 5.5) < 1e-6
+
+
+def test_wakeup_entry_ends_at_a_short_pulse_release(tmp_path):
+    # a 0.5 us pulse whose release overshoots 0.3 us later, still inside the 1 us entry window
+    times = (1e-6, 19e-6, 36.5e-6, 55e-6, 73e-6)
+    wake_set(tmp_path, bump=(2, 1.5, 0.3e-6), release_times=times)
+    figures = post.wakeup(str(tmp_path))
+    assert figures["entry_peak_ratio"] <= 1.0
+    assert figures["overshoot_release3_db"] > 1.0
 
 
 def test_wakeup_entry_kick(tmp_path):
