@@ -7,10 +7,6 @@ rpd pdi pd 1k
 vpdb pdbi 0 pwl(0 0 2u 0 2.01u {vdd})
 rpdb pdbi pdb 1k
 
-* the precharge phase as the wake block makes it, high until 3 us after the release
-vprei prei 0 pwl(0 {vdd} 5u {vdd} 5.05u 0)
-rpre prei pre 1k
-
 * bias stand-in, ten units at the unit's current density so that the pb net (about 36,000 um^2 of gate in
 * the cells) recovers from the release kick in well under a microsecond, as the bias block's drivers do
 ipb pb 0 25.5u
@@ -27,28 +23,28 @@ xnc nc nc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=10 ad=2.9 as=2.9 pd=20.58
 ija 0 ina 20.4u
 rja ina 0 1g
 cja ina 0 0.3p
-xsqa vdd 0 ina outa pd pdb pre pb pc nb squarer_own n=4 ws=25.357
+xsqa vdd 0 ina outa pd pdb pb pc nb squarer_own n=4 ws=25.357
 vixa dla outa 0
 xlda dla dla vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 ijb 0 inb 30.6u
 rjb inb 0 1g
 cjb inb 0 0.3p
-xsqb vdd 0 inb outb pd pdb pre pb pc nb squarer_own n=6 ws=25.357
+xsqb vdd 0 inb outb pd pdb pb pc nb squarer_own n=6 ws=25.357
 vixb dlb outb 0
 xldb dlb dlb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 ij2 0 in2 10.2u
 rj2 in2 0 1g
 cj2 in2 0 0.3p
-xsq2 vdd 0 in2 out2 pd pdb pre pb pc nb squarer_own n=2 ws=25.357
+xsq2 vdd 0 in2 out2 pd pdb pb pc nb squarer_own n=2 ws=25.357
 vix2 dl2 out2 0
 xld2 dl2 dl2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 ijo 0 ino 25.5u
 rjo ino 0 1g
 cjo ino 0 0.3p
-xsqo vdd 0 ino outo pd pdb pre pb pc nb squarer n=5
+xsqo vdd 0 ino outo pd pdb pb pc nb squarer n=5
 vixo dlo outo 0
 xldo dlo dlo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
 

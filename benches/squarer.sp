@@ -6,7 +6,6 @@ vpd pdi 0 pwl(0 0)
 rpd pdi pd 1k
 vpdb pdbi 0 pwl(0 {vdd})
 rpdb pdbi pdb 1k
-vpre pre 0 0
 
 * bias stand-in
 ipb pb 0 2.55u
@@ -24,45 +23,45 @@ vx x 0 0
 bj1 0 in1 i=2.55e-6*v(x)
 rj1 in1 0 1g
 cj1 in1 0 1p
-xsq1 vdd 0 in1 out1 pd pdb pre pb pc nb squarer n=1
+xsq1 vdd 0 in1 out1 pd pdb pb pc nb squarer n=1
 vix1 dl1 out1 0
 xld1 dl1 dl1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 bj2 0 in2 i=5.1e-6*v(x)
 rj2 in2 0 1g
 cj2 in2 0 1p
-xsq2 vdd 0 in2 out2 pd pdb pre pb pc nb squarer n=2
+xsq2 vdd 0 in2 out2 pd pdb pb pc nb squarer n=2
 vix2 dl2 out2 0
 xld2 dl2 dl2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 bj5 0 in5 i=12.75e-6*v(x)
 rj5 in5 0 1g
 cj5 in5 0 1p
-xsq5 vdd 0 in5 out5 pd pdb pre pb pc nb squarer n=5
+xsq5 vdd 0 in5 out5 pd pdb pb pc nb squarer n=5
 vix5 dl5 out5 0
 xld5 dl5 dl5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * quiescent cells, output held near a diode at low current
 rq1 qn1 0 1g
-xq1 vdd 0 qn1 qo1 pd pdb pre pb pc nb squarer n=1
+xq1 vdd 0 qn1 qo1 pd pdb pb pc nb squarer n=1
 vq1 qs qo1 0
 rq2 qn2 0 1g
-xq2 vdd 0 qn2 qo2 pd pdb pre pb pc nb squarer n=2
+xq2 vdd 0 qn2 qo2 pd pdb pb pc nb squarer n=2
 vq2 qs qo2 0
 rq5 qn5 0 1g
-xq5 vdd 0 qn5 qo5 pd pdb pre pb pc nb squarer n=5
+xq5 vdd 0 qn5 qo5 pd pdb pb pc nb squarer n=5
 vq5 qs qo5 0
 vqs qs 0 {vdd-1.2}
 
 * quiescent cells with their subtraction from the loop's own ib copies
 rs1 sn1 0 1g
-xs1 vdd 0 sn1 so1 pd pdb pre pb pc nb squarer_own n=1
+xs1 vdd 0 sn1 so1 pd pdb pb pc nb squarer_own n=1
 vs1 qs so1 0
 rs2 sn2 0 1g
-xs2 vdd 0 sn2 so2 pd pdb pre pb pc nb squarer_own n=2
+xs2 vdd 0 sn2 so2 pd pdb pb pc nb squarer_own n=2
 vs2 qs so2 0
 rs3 sn3 0 1g
-xs3 vdd 0 sn3 so3 pd pdb pre pb pc nb squarer_own n=3
+xs3 vdd 0 sn3 so3 pd pdb pb pc nb squarer_own n=3
 vs3 qs so3 0
 
 .control

@@ -6,7 +6,6 @@ vpd pdi 0 pwl(0 0)
 rpd pdi pd 1k
 vpdb pdbi 0 pwl(0 {vdd})
 rpdb pdbi pdb 1k
-vpre pre 0 0
 
 * bias stand-in, ten units at the unit's current density, so that the step does not move the shared bias
 ipb pb 0 25.5u
@@ -23,14 +22,14 @@ xnc nc nc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 nf=10 ad=2.9 as=2.9 pd=20.58
 ijl 0 inl pwl(0 1.275u 20u 1.275u 20.1u 1.33875u)
 rjl inl 0 1g
 cjl inl 0 1p
-xsql vdd 0 inl outl pd pdb pre pb pc nb squarer n=1
+xsql vdd 0 inl outl pd pdb pb pc nb squarer n=1
 vixl dll outl 0
 xldl dll dll vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 ijh 0 inh pwl(0 6.63u 20u 6.63u 20.1u 6.9615u)
 rjh inh 0 1g
 cjh inh 0 1p
-xsqh vdd 0 inh outh pd pdb pre pb pc nb squarer n=1
+xsqh vdd 0 inh outh pd pdb pb pc nb squarer n=1
 vixh dlh outh 0
 xldh dlh dlh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -6,7 +6,7 @@
 .subckt core vdd vss ja j2 jo ob o2 oo pd pdb pre pb pc nb
 
 * sqa and sqb at four and six unit currents
-xsqa vdd vss ja ua pd pdb pre pb pc nb squarer_own n=4 ws=25.357
+xsqa vdd vss ja ua pd pdb pb pc nb squarer_own n=4 ws=25.357
 
 * x4 copy of u into sqb, cascoded diode on ua
 xud um ua vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
@@ -20,10 +20,10 @@ xu3c jb pc un3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 xu4 un4 ua vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=20 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xu4c jb pc un4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-xsqb vdd vss jb ob pd pdb pre pb pc nb squarer_own n=6 ws=25.357
-xsq2 vdd vss j2 o2 pd pdb pre pb pc nb squarer_own n=2 ws=25.357
+xsqb vdd vss jb ob pd pdb pb pc nb squarer_own n=6 ws=25.357
+xsq2 vdd vss j2 o2 pd pdb pb pc nb squarer_own n=2 ws=25.357
 * sqo alone keeps a replica, because the trim code from typical must hold at every corner
-xsqo vdd vss jo oo pd pdb pre pb pc nb squarer n=5
+xsqo vdd vss jo oo pd pdb pb pc nb squarer n=5
 
 * ua pulled down by one unit while pre is high after a release. sqa's output alone slewed the
 * u mirror's gates from the power-down clamp for up to 10 us. the sink stops itself once a replica

@@ -1,6 +1,6 @@
 * translinear squarer, with its bias subtraction from a replica or from its own ib sources
 
-.subckt squarer_loop vdd vss in sink pd pdb pre pb pc nb params: n=1
+.subckt squarer_loop vdd vss in sink pd pdb pb pc nb params: n=1
 
 * ib into m1 and m3, w=25.4 l=20 matches the bias block's w=10 l=8 unit within 0.1 % at tt
 * pmos cascodes are 4 um long because the kit's pfet bin near l=2 draws 1 to 9 % of
@@ -50,12 +50,6 @@ xm4ck sink vk x4 vss sky130_fd_pr__nfet_g5v0d10v5 w={8*n} l=1 nf={n} ad={2.32*n}
 xm2c x2 g1 f vss sky130_fd_pr__nfet_g5v0d10v5 w={6.7*n} l=20 nf={n} ad={1.943*n} as={1.943*n} pd={2*(6.7*n+0.29)} ps={2*(6.7*n+0.29)}
 xm2ck sink vk x2 vss sky130_fd_pr__nfet_g5v0d10v5 w={8*n} l=1 nf={n} ad={2.32*n} as={2.32*n} pd={2*(8*n+0.29)} ps={2*(8*n+0.29)}
 
-* d2 pulled down by half a unit for each n while pre is high after a release. m2's current alone
-* slewed the load gates from their power-down clamp for several us and left the cell without its
-* bias return.
-xpd2 d2 pre pd2 vss sky130_fd_pr__nfet_g5v0d10v5 w={1*n} l=0.5 nf={n} ad={0.29*n} as={0.29*n} pd={2*(1*n+0.29)} ps={2*(1*n+0.29)}
-xpd2s pd2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*n} l=8 nf={n} ad={0.58*n} as={0.58*n} pd={2*(2*n+0.29)} ps={2*(2*n+0.29)}
-
 * power-down clamps
 xcd2 d2 pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcg1 g1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,10 +60,10 @@ xcvk vk pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xck k pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt squarer vdd vss in out pd pdb pre pb pc nb params: n=1
+.subckt squarer vdd vss in out pd pdb pb pc nb params: n=1
 
-xmain vdd vss in out pd pdb pre pb pc nb squarer_loop n={n}
-xrep vdd vss rin rsink pd pdb pre pb pc nb squarer_loop n={n}
+xmain vdd vss in out pd pdb pb pc nb squarer_loop n={n}
+xrep vdd vss rin rsink pd pdb pb pc nb squarer_loop n={n}
 
 * replica sum returned into out
 xr1 r1 rsink vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={50*n} l=20 nf={4*n} ad={14.5*n} as={14.5*n} pd={2*(50*n+0.29)} ps={2*(50*n+0.29)}
@@ -81,9 +75,9 @@ xr2c out pc r2 vdd sky130_fd_pr__pfet_g5v0d10v5 w={40*n} l=4 nf={2*n} ad={11.6*n
 xcrs rsink pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt squarer_own vdd vss in out pd pdb pre pb pc nb params: n=1 ws=25.4
+.subckt squarer_own vdd vss in out pd pdb pb pc nb params: n=1 ws=25.4
 
-xmain vdd vss in out pd pdb pre pb pc nb squarer_loop n={n}
+xmain vdd vss in out pd pdb pb pc nb squarer_loop n={n}
 
 * 2 ib returned into out from copies of the loop's own ib sources, in place of a replica
 xs1 s1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={ws*n} l=20 nf={2*n} ad={0.29*ws*n} as={0.29*ws*n} pd={2*(ws*n+0.29)} ps={2*(ws*n+0.29)}

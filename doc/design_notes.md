@@ -88,8 +88,9 @@ it was not taken, and the corners keep their 0.24 dB of margin.
 about 9,600 um^2) and each cell's d2 (the gate of xp2 and xp4) at VDD. After a release only SQa's output
 (0.6 to 4 uA) and M2's current took them down, which lasted up to 15 us at x = 4.4, and OUT overshot by
 5.3 dB at the cold corners when the hold let go of a chain still moving. The wake block now gives a
-precharge phase (pre) from the release until the hold ramp passes about a threshold, some 2 us before the
-hold ends, during which one unit pulls ua down and half a unit for each n pulls each d2 down. Three units
+precharge phase (pre) from the release until the hold ramp passes one NMOS gate-source voltage, about
+half of the hold (end of the precharge phase, below), during which one unit pulls ua down until its stop
+(below). Half a unit for each n also pulled each d2 down at first, and was taken out (below). Three units
 on ua took it 0.25 V past its final value at x = 6, and the climb back outlasted the hold at x = 4.4.
 At ss_cold and 3.0 V the x = 6 release went from 9.0 us and 5.6 dB to 7.3 us and 0.7 dB.
 
@@ -224,19 +225,71 @@ on the release after the 1 us pulse: ua's pull-down, which runs for as long as p
 under its level there, so u and SQb overshot and pushed ob 13 mV under its level when the hold ended.
 ob's slow arrival from above had hidden that before.
 
-**End of the precharge phase.** pre ends when the ramp passes a threshold near the NMOS VT, so it lasts
-0.40 to 0.43 of the hold's ramp at the hot corners and 0.62 to 0.68 at the cold ones. A wider NMOS in
-that inverter ends it earlier everywhere: w=40 gave wakeup_overshoot 1.46 dB but cut ua's precharge
-short at ss_hot, 3.6 V (wakeup_time 10.13 us). A second ramp with 0.59 of the timer's capacitance and an
-inverter like the hold's, ending pre at the same share of the hold everywhere, gave 9.34 us but 3.24 dB
-at ff_hot, 3.0 V, where pre then ran longer than before, and was not kept. w=14 gives wakeup_time 9.85
-us (ss_hot, 3.6 V) and wakeup_overshoot 1.86 dB (ff_cold, 3.0 V), both met, with x = 9 at 9.30 us and
-0.86 dB; with the smaller sinks and longer switches of the next entry the same bench gives 9.83 us, 1.84
-dB, and 9.28 us and 0.86 dB at x = 9. x = 4.4 still takes 10.3 to 12.4 us at 3.6 V (tt, ss_cold, ss_hot,
-ff_hot) and overshoots 2.3 to 3.3 dB at 3.0 V (tt, ss_cold, ff_hot, ff_cold), where SQo's result is
-under 0.5% of its subtraction and the last millivolts on ua and ob still move when the hold ends; those
-rows stay listed. ua's pull-down sits in the drawn core, so a stop on ua, the next step, means redrawing
-it.
+**End of the precharge phase.** pre ended when the ramp passed the threshold of an inverter with a wide
+NMOS (w=14 l=1 against a w=0.42 l=20 PMOS), near the NMOS VT, and the hold ended on a plain inverter
+whose threshold follows VDD. pre then lasted 0.40 to 0.43 of the hold at the hot corners and 0.62 to 0.68
+at the cold ones, and at ss_hot the hold grew from 6.57 us at 3.0 V to 7.65 us at 3.6 V (wake block
+bench, schematic), so the time left after pre was shortest at 3.0 V and cold, where the overshoot was
+worst, and the hold longest at 3.6 V and hot, where the time was. A wider NMOS ended pre earlier
+everywhere (w=40: 1.46 dB, but ua's precharge cut short and 10.13 us at ss_hot, 3.6 V), and a second ramp
+with an inverter like the hold's gave 3.24 dB at ff_hot, 3.0 V, where pre then ran longer; both were
+tried while ua's sink had no stop.
+
+Both ends now sense the same ramp against the same pull-up, a tenth of a pb unit (w=1 l=8). pre ends
+when the ramp passes one NMOS gate-source voltage (xmp1n, w=1 l=4), and the hold when it passes two in
+series (xms1n on the diode xms1d, both w=1 l=4), so pre takes a fixed share of the hold and neither
+follows VDD. With that threshold higher than the old inverter's at 3.0 V, the ramp's source went from
+w=2 to w=2.7. The wake block bench (`signoff sim benches/schematic.toml wake --corner C --at
+vdd=3.0,3.6`, schematic) gives:
+
+| corner | hold at 3.0 V | hold at 3.6 V | pre's share |
+|---|---|---|---|
+| tt | 6.53 us | 6.31 us | 0.47 to 0.49 |
+| ss_cold | 7.70 us | 7.46 us | 0.47 to 0.49 |
+| ss_hot | 7.05 us | 6.94 us | 0.47 to 0.48 |
+| ff_hot | 5.22 us | 5.05 us | 0.49 to 0.50 |
+| ff_cold | 5.77 us | 5.45 us | 0.47 to 0.50 |
+
+Both sense nodes are held at VDD in power-down, while pb is off, so the hold cannot end at the release.
+After the hold each sense device carries its pull-up, about 0.25 uA at tt, since the ramp is then at VDD.
+
+**Stop on ua's precharge.** ua's sink ran for the whole of pre however close ua already was, so after a
+0.6 to 1 us pulse, which leaves the u mirror's gate near its level, it took ua about 100 mV under it, and
+u and SQb overshot (wakeup_overshoot_x44 3.95 dB at ff_cold, 3.0 V, after the 1 us pulse, in the
+sign-off run of the previous design). ua now has a stop like ob's: a replica of the diode (w=10 l=4,
+about half of its w/l) with its gate on ua draws against a w=0.42 l=20 unit from nb while pre is high,
+and an l=2 inverter cuts the sink once the replica draws more. With the timer above, the wakeup bench on
+the extracted core (`signoff sim signoff/gainlaw.toml wakeup --corner C --at vdd=V --at ictl=I -j 1`)
+gives:
+
+| corner, supply | x | before | now |
+|---|---|---|---|
+| ff_cold, 3.0 V | 4.4 | 3.95 dB | 8.12 us, 0.27 dB |
+| ss_hot, 3.0 V | 4.4 | 11.16 us | 9.25 us, 0.84 dB |
+| ff_cold, 3.0 V | 6 | 1.36 dB | 7.45 us, 0.04 dB |
+| ss_hot, 3.6 V | 6 | 9.70 us | 8.95 us, 0.80 dB |
+| ss_cold, 3.0 V | 6 | | 9.50 us, 0.75 dB |
+| ss_hot, 3.6 V | 9 | 9.13 us | 8.43 us, 0.01 dB |
+
+The 0.75 to 0.84 dB figures come from the release after the new 0.5 us pulse, which is shorter than pd's
+delay (0.70 to 0.77 us), so only the dump moves and OUT comes back within 0.1 us.
+
+**d2 precharge taken out.** Each loop's d2 had a sink of half a unit for each n, gated by pre with no
+stop, like ua's. With ua's stop and the timer above, the wakeup bench on the extracted core was run with
+and without those sinks (`signoff sim signoff/gainlaw.toml wakeup --corner C --at vdd=V --at ictl=I -j 1`,
+the second from a copy of the design without xpd2 and xpd2s), at the worst corner of each row:
+
+| corner, supply, x | with the d2 sinks | without |
+|---|---|---|
+| ss_hot, 3.0 V, 4.4 | 9.25 us, 0.84 dB | 9.42 us, 0.67 dB |
+| ff_cold, 3.0 V, 4.4 | 8.12 us, 0.27 dB | 8.25 us, 0.15 dB |
+| ss_hot, 3.6 V, 6 | 8.95 us, 0.80 dB | 9.00 us, 0.82 dB |
+| ss_cold, 3.0 V, 6 | 9.50 us, 0.75 dB | 9.49 us, 0.75 dB |
+| ss_hot, 3.6 V, 9 | 8.43 us, 0.01 dB | 8.42 us, 0.01 dB |
+
+No row needs them, and the release moves by 0.17 us at most, so they are taken out with the pre port
+of the squarer cells, ten devices fewer in the drawn core. A stop on each d2 would have added seven
+devices to each of the five loops.
 
 **Precharge sinks on nb, and OUT during a bias drop.** With the ob and o2 sinks at w=8 l=8 and w=4 l=8
 (about 100 um^2 of gate on nb), the biasloss bench at ss_hot read 7.05 dB on the return after the 1 us
