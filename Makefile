@@ -72,8 +72,9 @@ matching: tools
 CROSSINGS := ff_hot_low ff_hot_rc_high ff_cold_rc_high ss_cold_rc_low ss_hot_rc_low ss_cold_high
 CROSSING_BENCHES := squarer squarer_step loopstep bias wake scaler summer trimdac outstage startup
 
-# the wake-up at x = 6 alone at the mixed-process corners, into its own folder
-MIXED := sf_cold_low sf_cold_high sf_hot_low sf_hot_high fs_cold_low fs_cold_high fs_hot_low fs_hot_high
+# the wake-up at x = 6 alone at the mixed-process corners, into its own folder; its rows run each
+# corner at 3.0 and 3.6 V
+MIXED := sf_cold sf_hot fs_cold fs_hot
 
 crossings: tools
 	$(call sweep,benches/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),build/crossings)

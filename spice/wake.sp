@@ -36,6 +36,7 @@ xmi9p pdb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 * timer ramp, about a quarter of a unit into the capacitor
 * 30 x 30 um holds OUT until the chain has settled after a release into a bias that is already up,
 * as after a loss of the reference. 18 x 18 um let OUT overshoot by 38 dB, 24 x 24 um by 3.4 dB.
+* w=3.6 shortened the hold enough for x = 4.4 at ss_cold but let OUT go early at ff_hot (9.9 dB).
 xmtc1 tc1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=8 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xmtc2 ramp pc tc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -163,6 +164,7 @@ cw_pdh pdh vss 10f
 cw_ramp ramp vss 15f
 cw_sx sx vss 10f
 cw_prx prx vss 10f
+cw_hs hs vss 5f
 cw_ready ready vss 15f
 cw_hf hf vss 10f
 cw_hfs hfs vss 10f

@@ -250,6 +250,16 @@ vdd=3.0,3.6`, schematic) gives:
 | ff_hot | 5.22 us | 5.05 us | 0.49 to 0.50 |
 | ff_cold | 5.77 us | 5.45 us | 0.47 to 0.50 |
 
+A shorter hold was tried for x = 4.4 at ss_cold, 3.0 V, which takes 10.86 us with this one (wakeup
+bench, extracted core): with the ramp's source at w=3.2 (hold 6.78 us there) it took 9.68 us, and at
+w=3.6 (6.20 us) 8.83 us. But w=3.6 let OUT go before the
+chain had settled at the fast corners (hold 4.0 to 4.7 us there): 9.94 dB at x = 4.4 and 4.19 dB at
+x = 6 at ff_hot, 3.6 V, and 3.54 dB at x = 4.4 at ff_cold, 3.6 V. An NMOS threshold makes the hold 1.5
+times longer at ss_cold than at ff_hot, more than the chain's own settling moves, so w=2.7 stays. At
+x = 4.4 the hold is then too long at ss_cold and too short at ff_hot, where the release after the long
+power-down takes 11.03 us and overshoots 3.36 dB at 3.6 V (x = 6 there: 6.76 us, 0.33 dB). A hold that
+follows the chain's PMOS gates as well as the NMOS threshold is the next thing to try.
+
 Both sense nodes are held at VDD in power-down, while pb is off, so the hold cannot end at the release.
 After the hold each sense device carries its pull-up, about 0.25 uA at tt, since the ramp is then at VDD.
 
@@ -258,19 +268,21 @@ After the hold each sense device carries its pull-up, about 0.25 uA at tt, since
 u and SQb overshot (wakeup_overshoot_x44 3.95 dB at ff_cold, 3.0 V, after the 1 us pulse, in the
 sign-off run of the previous design). ua now has a stop like ob's: a replica of the diode (w=10 l=4,
 about half of its w/l) with its gate on ua draws against a w=0.42 l=20 unit from nb while pre is high,
-and an l=2 inverter cuts the sink once the replica draws more. With the timer above, the wakeup bench on
-the extracted core (`signoff sim signoff/gainlaw.toml wakeup --corner C --at vdd=V --at ictl=I -j 1`)
-gives:
+and an l=2 inverter cuts the sink once the replica draws more. With the timer above, and the d2 sinks
+still in (taken out below), the wakeup bench on the extracted core (`signoff sim signoff/gainlaw.toml
+wakeup --corner C --at vdd=V --at ictl=I -j 1`) gives:
 
-| corner, supply | x | before | now |
+| corner, supply | x | release time | overshoot |
 |---|---|---|---|
-| ff_cold, 3.0 V | 4.4 | 3.95 dB | 8.12 us, 0.27 dB |
-| ss_hot, 3.0 V | 4.4 | 11.16 us | 9.25 us, 0.84 dB |
-| ff_cold, 3.0 V | 6 | 1.36 dB | 7.45 us, 0.04 dB |
-| ss_hot, 3.6 V | 6 | 9.70 us | 8.95 us, 0.80 dB |
-| ss_cold, 3.0 V | 6 | | 9.50 us, 0.75 dB |
-| ss_hot, 3.6 V | 9 | 9.13 us | 8.43 us, 0.01 dB |
+| ff_cold, 3.0 V | 4.4 | 8.12 us | 0.27 dB |
+| ss_hot, 3.0 V | 4.4 | 9.25 us | 0.84 dB |
+| ff_cold, 3.0 V | 6 | 7.45 us | 0.04 dB |
+| ss_hot, 3.6 V | 6 | 8.95 us | 0.80 dB |
+| ss_cold, 3.0 V | 6 | 9.50 us | 0.75 dB |
+| ss_hot, 3.6 V | 9 | 8.43 us | 0.01 dB |
 
+The previous sign-off run had read 11.16 us and 3.95 dB at x = 4.4 (ss_hot and ff_cold, 3.0 V), 9.70 us
+and 1.36 dB at x = 6 (ss_hot, 3.6 V and ff_cold, 3.0 V) and 9.13 us at x = 9, as worst over the corners.
 The 0.75 to 0.84 dB figures come from the release after the new 0.5 us pulse, which is shorter than pd's
 delay (0.70 to 0.77 us), so only the dump moves and OUT comes back within 0.1 us.
 
@@ -317,10 +329,30 @@ own, biasloss_drop: OUT's peak while IREF is away, above its settled value befor
 there (tt worst) and 0.12 to 0.79 dB on the arrivals. The wider pull-up adds 1 to 2.7 uA of supply
 current while running, and none in power-down, where nb's sink is off.
 
-**OUT still rising when PD comes.** The trim string settles with a tail of about 0.7 mV over more than
-10 us after a release, so OUT creeps up by a few parts in 1e4 until the next power-down. The entry row
-compares the 1 us after PD rises with the 1 us before, and the creep alone reads 1.0001 to 1.0016. It is
-listed as unmet.
+**Kick at the start of the dump.** The entry row had been put down to a slow tail of the trim string.
+A deck cut from the wakeup bench at ss_cold, 3.0 V, x = 6 (extracted core, internal nodes saved, run in
+scratch) shows OUT, the string and ga flat to 1e-6 before every entry, and the kick inside the entry.
+holdb falls about 0.25 us after the pin at about 30 V/us there, and xkpde, a PMOS follower with its well
+at VDD, takes pcasdump down with it until it stalls at holdb plus its threshold, 1.93 V with the body
+effect. That is above where the dump devices conduct (the unit drains sit at 2.64 V), so nothing is
+dumped, but the fall couples through the dump devices' overlap capacitance into the unit drains: OUT dips
+by 25% for about 0.1 us and comes back 0.15% above its value before hold rises (about 0.5 us after the
+pin) and starts the dump, so the entry reads 1.0015. The entries into the 0.5, 1 and 10 us pulses show it,
+since the 0.1 us pulse ends before holdb moves. The 1 us window after the entry had also taken in the
+release of the new 0.5 us pulse (1.0968 at ss_hot, 3.6 V), so the window now ends at the next release.
+
+Tried and not kept: xkpde with its well on pcasdump, so that it follows holdb down past the dump's
+threshold, and holdb's pull-down at l=8 in place of l=2 for a slower edge. The entry read 1.0000 at
+ss_cold, 3.0 V, x = 6, but the release after the 0.5 us pulse, which the deeper dump now reaches before
+PD falls again, overshot 1.62 dB there against 0.75 dB without the change (wakeup bench, extracted core,
+from a copy of the design). pd_entry and pd_entry_ends stay listed.
+
+**Release after a 0.5 us pulse.** A pulse shorter than pd's delay (0.70 to 0.77 us) raises holdb and
+hold but never powers the blocks down, so the dump starts and is let go again without the precharge and
+the hold that follow a full power-down. OUT comes back within 0.1 to 0.3 us and overshoots: 0.75 to 0.84
+dB at x = 6 (ss_hot, 3.6 V; ss_cold, 3.0 V) and 2.64 dB at x = 4.4 at ss_cold, 3.0 V, where OUT is about
+1 uA (wakeup bench, extracted core). No other release in the bench overshoots by more than 0.3 dB. The
+cause inside the output stage was not looked at, and wakeup_overshoot_x44 is listed with it.
 
 ## Matching
 
