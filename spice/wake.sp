@@ -36,8 +36,9 @@ xmi9p pdb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 * timer ramp, about a quarter of a unit into the capacitor
 * 30 x 30 um holds OUT until the chain has settled after a release into a bias that is already up,
 * as after a loss of the reference. 18 x 18 um let OUT overshoot by 38 dB, 24 x 24 um by 3.4 dB.
-* w=3.6 shortened the hold enough for x = 4.4 at ss_cold but let OUT go early at ff_hot (9.9 dB).
-xmtc1 tc1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=8 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* a third more current shortened the hold enough for x = 4.4 at ss_cold but let OUT go early at
+* ff_hot (9.9 dB).
+xmtc1 tc1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.63 l=8 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
 xmtc2 ramp pc tc1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmtd ramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,12 +85,17 @@ xmp2p prb prx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 xmp3n pre prb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3p pre prb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold sense, two nmos gate-source voltages on the ramp against the same tenth of a unit. an inverter
-* whose threshold followed vdd made the hold 1.1 us longer at 3.6 v than at 3.0 v
+* hold sense, two nmos gate-source voltages on the ramp against the same tenth of a unit: a follower
+* takes one off the ramp, and the sense device sits on vss so that sx falls to vss. with the sense
+* device on a diode in place of the follower, sx stopped a threshold above vss and the next inverter
+* drew 21 ua. an inverter whose threshold followed vdd made the hold 1.1 us longer at 3.6 v than at 3.0 v.
+* the follower's source is clamped in power-down, while its sink is off
+xmsf vdd ramp rs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmss rs nsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsk rs pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms0p sx pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms1p sx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms1n sx ramp hs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms1d hs hs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1n sx rs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms2n ready sx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2p ready sx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -164,7 +170,7 @@ cw_pdh pdh vss 10f
 cw_ramp ramp vss 15f
 cw_sx sx vss 10f
 cw_prx prx vss 10f
-cw_hs hs vss 5f
+cw_rs rs vss 5f
 cw_ready ready vss 15f
 cw_hf hf vss 10f
 cw_hfs hfs vss 10f

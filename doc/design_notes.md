@@ -236,23 +236,27 @@ with an inverter like the hold's gave 3.24 dB at ff_hot, 3.0 V, where pre then r
 tried while ua's sink had no stop.
 
 Both ends now sense the same ramp against the same pull-up, a tenth of a pb unit (w=1 l=8). pre ends
-when the ramp passes one NMOS gate-source voltage (xmp1n, w=1 l=4), and the hold when it passes two in
-series (xms1n on the diode xms1d, both w=1 l=4), so pre takes a fixed share of the hold and neither
-follows VDD. With that threshold higher than the old inverter's at 3.0 V, the ramp's source went from
-w=2 to w=2.7. The wake block bench (`signoff sim benches/schematic.toml wake --corner C --at
+when the ramp passes one NMOS gate-source voltage (xmp1n, w=1 l=4), and the hold when it passes two: a
+follower (xmsf, w=1 l=4, on a w=0.42 l=8 sink from nsense) takes one off the ramp ahead of a sense
+device like pre's (xms1n), so pre takes a fixed share of the hold and neither follows VDD. With that
+threshold higher than the old inverter's at 3.0 V, the ramp's source went from w=2 to w=2.63. The first
+version stacked the sense device on a diode, so sx fell only to the diode's voltage, about 1 V, and the
+inverter after it drew 21 uA once the hold had ended (supply bench at tt, x = 9: 796.1 against 774.5
+uA). The wakeup runs below were made with that version, whose hold was within 1% of the present one at
+every corner. The wake block bench (`signoff sim benches/schematic.toml wake --corner C --at
 vdd=3.0,3.6`, schematic) gives:
 
 | corner | hold at 3.0 V | hold at 3.6 V | pre's share |
 |---|---|---|---|
-| tt | 6.53 us | 6.31 us | 0.47 to 0.49 |
-| ss_cold | 7.70 us | 7.46 us | 0.47 to 0.49 |
-| ss_hot | 7.05 us | 6.94 us | 0.47 to 0.48 |
-| ff_hot | 5.22 us | 5.05 us | 0.49 to 0.50 |
-| ff_cold | 5.77 us | 5.45 us | 0.47 to 0.50 |
+| tt | 6.51 us | 6.28 us | 0.48 to 0.50 |
+| ss_cold | 7.66 us | 7.40 us | 0.48 to 0.50 |
+| ss_hot | 6.99 us | 6.87 us | 0.49 |
+| ff_hot | 5.22 us | 5.04 us | 0.49 to 0.51 |
+| ff_cold | 5.78 us | 5.44 us | 0.48 to 0.51 |
 
 A shorter hold was tried for x = 4.4 at ss_cold, 3.0 V, which takes 10.86 us with this one (wakeup
 bench, extracted core): with the ramp's source at w=3.2 (hold 6.78 us there) it took 9.68 us, and at
-w=3.6 (6.20 us) 8.83 us. But w=3.6 let OUT go before the
+w=3.6 (6.20 us) 8.83 us, both with the diode version above. But w=3.6 let OUT go before the
 chain had settled at the fast corners (hold 4.0 to 4.7 us there): 9.94 dB at x = 4.4 and 4.19 dB at
 x = 6 at ff_hot, 3.6 V, and 3.54 dB at x = 4.4 at ff_cold, 3.6 V. An NMOS threshold makes the hold 1.5
 times longer at ss_cold than at ff_hot, more than the chain's own settling moves, so w=2.7 stays. At
@@ -261,7 +265,8 @@ power-down takes 11.03 us and overshoots 3.36 dB at 3.6 V (x = 6 there: 6.76 us,
 follows the chain's PMOS gates as well as the NMOS threshold is the next thing to try.
 
 Both sense nodes are held at VDD in power-down, while pb is off, so the hold cannot end at the release.
-After the hold each sense device carries its pull-up, about 0.25 uA at tt, since the ramp is then at VDD.
+After the hold the two sense devices carry their pull-ups and the follower its sink, since the ramp is
+then at VDD: the supply bench reads 775.5 uA at tt, x = 9, 1.0 uA more than with the old timer.
 
 **Stop on ua's precharge.** ua's sink ran for the whole of pre however close ua already was, so after a
 0.6 to 1 us pulse, which leaves the u mirror's gate near its level, it took ua about 100 mV under it, and
@@ -285,6 +290,20 @@ The previous sign-off run had read 11.16 us and 3.95 dB at x = 4.4 (ss_hot and f
 and 1.36 dB at x = 6 (ss_hot, 3.6 V and ff_cold, 3.0 V) and 9.13 us at x = 9, as worst over the corners.
 The 0.75 to 0.84 dB figures come from the release after the new 0.5 us pulse, which is shorter than pd's
 delay (0.70 to 0.77 us), so only the dump moves and OUT comes back within 0.1 us.
+
+**Mixed-process corners.** sf at -40 C and 3.0 V had overshot 2.41 to 2.43 dB at x = 6 before ua's
+stop and the timer above. The wakeup bench at x = 6 at the four mixed corners of benches/crossings.toml
+(`signoff sim benches/crossings.toml wakeup --corner C -j 1`, schematic, with the diode version of the
+hold sense; its rows run each corner at 3.0 and 3.6 V) gives:
+
+| corner | 3.0 V | 3.6 V |
+|---|---|---|
+| sf, -40 C | 7.42 us, 0.02 dB | 7.30 us, 0.04 dB |
+| fs, -40 C | 7.83 us, 0.01 dB | 7.69 us, 0.01 dB |
+| sf, 125 C | 8.11 us, 0.56 dB | 8.09 us, 0.01 dB |
+| fs, 125 C | 8.91 us, 0.73 dB | 8.89 us, 0.00 dB |
+
+The entry reads 1.0025 at fs, -40 C, 3.0 V (kick at the start of the dump, below) and 1.0000 elsewhere.
 
 **d2 precharge taken out.** Each loop's d2 had a sink of half a unit for each n, gated by pre with no
 stop, like ua's. With ua's stop and the timer above, the wakeup bench on the extracted core was run with
