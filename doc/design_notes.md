@@ -243,7 +243,8 @@ threshold higher than the old inverter's at 3.0 V, the ramp's source went from w
 version stacked the sense device on a diode, so sx fell only to the diode's voltage, about 1 V, and the
 inverter after it drew 21 uA once the hold had ended (supply bench at tt, x = 9: 796.1 against 774.5
 uA). The wakeup runs below were made with that version, whose hold was within 1% of the present one at
-every corner. The wake block bench (`signoff sim benches/schematic.toml wake --corner C --at
+every corner; with the follower the same bench gives 8.93 us and 0.82 dB at ss_hot, 3.6 V and 9.45 us
+and 0.75 dB at ss_cold, 3.0 V (x = 6, extracted core), against 8.95 us and 9.50 us with the diode. The wake block bench (`signoff sim benches/schematic.toml wake --corner C --at
 vdd=3.0,3.6`, schematic) gives:
 
 | corner | hold at 3.0 V | hold at 3.6 V | pre's share |
