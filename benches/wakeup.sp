@@ -11,6 +11,9 @@ vpd npd 0 pwl(0 {vdd*long} 1u {vdd*long} 1.01u 0
 + 61.6u 0 61.61u {vdd} 62.6u {vdd} 62.61u 0
 + 82.6u 0 82.61u {vdd} 92.6u {vdd} 92.61u 0)
 
+* klu, about a third off the transient time, moved the settling time by 0.007 us at ss_hot, 3.6 v
+.options klu
+
 * the reference run keeps pd low from the operating point, as the transfer bench does
 .control
 set num_threads=1

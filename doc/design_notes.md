@@ -523,7 +523,7 @@ outside CI while the machine was loaded), and each wake-up run 993 to 1712 s aga
 runs at once share the machine at about a third of their own speed. A deck holds about 1.1 GB and takes
 about 70 s to load before its first analysis. KLU in place of Sparse cut the mismatch sample's transient
 time from 138 to 102 s with every figure equal to 1e-6 dB, and the wake-up run's from 290 to 196 s with
-the settling time 0.007 us shorter (ss_hot, 3.6 V), so the transfer and mismatch benches use it. 100 us
+the settling time 0.007 us shorter (ss_hot, 3.6 V), so the transfer, mismatch and wakeup benches use it. 100 us
 steps on the three sweeps and a 4 us hold in the trim search moved the worst error by 0.003 dB and the trim
 residue by 0.013 dB, and 50 ns steps at the wake-up bench moved the settling time by 0.025 us; none of
 these was kept.
