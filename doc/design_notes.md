@@ -123,6 +123,44 @@ is lost every block but the bias is now powered down, the bias keeps its own pow
 stronger pull-up (a weak one missed a 1 us drop at ss_hot). The hold capacitor is 30 x 30 um. The overshoot
 is now 0.7 dB or less at every corner.
 
+## Supervisor
+
+The supervisor (spice/supervisor.sp) holds OUT off while VDD is below its trip or the bias below its
+window. Its output ok gates the sink of the wake block's loss sense (xmbok), so a low supply or a weak bias
+reads as a lost bias: the timer ramp is discharged, every block but the bias is powered down, ICTL is
+clamped, and the hold starts again once ok rises. Both comparators run on copies of pc, so they draw
+nothing once the bias is powered down, and they can only read "good" where the bias carries current,
+which is also the least VDD at which OUT can.
+
+| part | devices | trip |
+|---|---|---|
+| bias window | 0.4 unit into 1.73 MOhm of res_high_po, across the gate of a w=0.42, l=20 NMOS fed 0.2 unit | bias at about 85 % of nominal |
+| supply detector | 4 um PMOS switch, 2.55 MOhm of res_high_po and an NMOS diode, copied against 0.2 unit, plus 0.04 unit while low | VDD near 2.6 V rising, 2.3 V falling |
+| ok | NOR of both, vx held high in power-down by a PMOS on pdrb | |
+
+The window's threshold device runs in strong inversion, so its threshold rises with temperature about as
+fast as the resistor (+0.55e-3/K), and both run high at ss. What is left is the resistor's process spread
+against the threshold's, about plus or minus 8 % over the corners. The detector trips when the diode's
+copy of (VDD less the diode) over the resistor beats the pull-up. Its spread comes from the resistor and
+the diode's threshold, highest at ss_cold.
+
+The poly resistor is res_high_po, w = 0.35 um. In ngspice its noise is 4kTR within 0.01 % at -40, 27
+and 125 C (tt, 1.73 MOhm, `.noise` on the resistor alone, run in scratch), and it reads 1.676, 1.725 and
+1.831 MOhm at those temperatures, -0.43e-3/K below 27 C and +0.63e-3/K above.
+
+**No supply supervision.** The loss sense read "bias present" from about 0.5 V, so the hold was over
+before the chain could work and OUT followed the supply up: +10.5 dB on the 100 us ramp at ff_hot and
+3.0 V (`signoff sim ... startup`, schematic, before the supervisor), and a dip to 1.6 V never restarted
+the hold. With the supervisor the 100 us ramp peaks 0.2 dB and the 10 us ramp 0.32 dB at the same corner,
+and OUT is back within 1 dB 5.1 us after a 20 us dip to 1.6 V, with no peak above 0.28 dB.
+
+**Partial bias.** The loss sense's pull-up ran from 2.0 to 5.35 uA over the corners, so it tripped at 26 to
+70 % of the bias. The window now trips near 85 %, but OUT follows the bias down to that point, and at
+x = 6 it rises as the bias to the power -5.5, so the trip comes after OUT has risen by several dB.
+
+**Power-down current.** With pc clamped to VDD nothing defined vx and wx, and the NOR gate drew 2.4 uA at
+tt (supervisor bench). vx is now held high by a PMOS on pdrb, and the supervisor draws 0.02 nA.
+
 ## Output stage and trim
 
 **Fixed cascode bias.** A cascode gate from pc cannot cover 0.1 to 12.5 uA at every corner. The output
