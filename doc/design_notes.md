@@ -104,8 +104,17 @@ is within 1 dB. The x = 4.4 wake-up rows are not met at the slow and cold corner
 valid state. pc and nc now come from an uncascoded nb sink and a copy of the pc diode.
 
 **IREF pin overshoot.** Until nc rose, the reference cascode was off and the 10 uA charged the pin to
-3.3 to 5 V. A diode-connected NMOS from iref to nc carries that current during start-up and is off once
-settled. The pin now peaks at 1.9 to 2.5 V.
+3.3 to 5 V. A diode-connected NMOS from iref to nc carried that current during start-up and was off once
+settled. It has since been taken out (start-up device, below).
+
+**Start-up device.** The block has no state of zero current while IREF flows. With nc at zero the
+reference cascode is off, the pin charges up, nm follows it through rp, the pc sinks pull pc down and nc
+rises from pc's copy, so nothing holds the block at rest. Without the iref-to-nc device (xmsu, xmsuw) the
+start-up bench at tt settles 4.65 us after the 10 us ramp and 4.72 us from every node at 0 V, against
+4.55 and 4.61 us with it, the 100 us ramp peaks 1.11 dB against 1.06 dB, and the pin peaks at 1.90 V against
+1.79 V (`signoff sim ... startup --corner tt`, schematic, both with the supervisor). The wake-up at x = 6,
+ss_hot and 3.6 V takes 9.710 us without it and 9.718 us with it. No bench needs the device, so it was
+taken out.
 
 **Model length limit.** The kit's model bins stop at L = 20.2 um. The constant kd is one seventh of a unit
 from an NMOS series stack, then one eighth in unit PMOS devices, within about 2% at every corner.
