@@ -1,4 +1,4 @@
-supervisor trip points: supply falling and rising, bias window, supply current
+supervisor trip points: supply falling and rising, bias window, supply current, resistor noise
 .param supply=1 off=0
 
 * the supply run takes vdd from the corner's level down to 1.6 V and up to 3.6 V, the window run
@@ -16,6 +16,12 @@ xbias vdd 0 iref pd pdb pb pc nb nc kd nsense bias
 vms vdd vdds 0
 xsup vdds 0 pc pdb ok supervisor
 vkd kd 0 1.75
+
+* the window's resistor alone, for its resistance and its noise against 4kTR at the corner's
+* temperature
+ires 0 nres dc 1u ac 1
+xres nres 0 0 sky130_fd_pr__res_high_po w=0.35 l=1733
+btemp ntemp 0 v = temper
 
 * loads of the other blocks
 cpb pb 0 12p
@@ -58,5 +64,19 @@ tran 100n 20u 0 200n
 meas tran idd_off avg i(vms) from=15u to=20u
 let idd_pd_na = idd_off * 1e9
 print idd_pd_na
+
+* kT from the corner's temperature, and the sparse solver, since klu breaks .noise
+save v(nres) v(ntemp)
+op
+let res_mohm = v(nres) / 1u / 1e6
+let kelvin = v(ntemp) + 273.15
+print res_mohm
+set resistance = $&res_mohm
+set kelvin = $&kelvin
+option sparse
+noise v(nres) ires dec 1 1k 10k
+setplot noise1
+let res_noise_ratio = onoise_spectrum[0] / sqrt(4 * 1.380649e-23 * $kelvin * $resistance * 1e6)
+print res_noise_ratio
 .endc
 .end

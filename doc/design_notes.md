@@ -144,8 +144,24 @@ which is also the least VDD at which OUT can.
 | part | devices | trip |
 |---|---|---|
 | bias window | 0.4 unit into 1.73 MOhm of res_high_po, across the gate of a w=0.42, l=20 NMOS fed 0.2 unit | bias at about 85 % of nominal |
-| supply detector | 4 um PMOS switch, 2.55 MOhm of res_high_po and an NMOS diode, copied against 0.2 unit, plus 0.04 unit while low | VDD near 2.6 V rising, 2.3 V falling |
+| supply detector | 4 um PMOS switch, 2.55 MOhm of res_high_po and an NMOS diode, copied against 0.2 unit, plus 0.04 unit while low | VDD near 2.6 V rising, 2.25 V falling |
 | ok | NOR of both, vx held high in power-down by a PMOS on pdrb | |
+
+Trip points of ok from the supervisor bench (`signoff sim benches/schematic.toml supervisor --at
+vdd=3.0,3.6`, schematic), the supply ramped at 21 to 25 mV/us and IREF at 0.05 uA/us:
+
+| corner | VDD rising (V) | VDD falling (V) | window, 3.0 V (%) | window, 3.6 V (%) | supply current, 3.0 / 3.6 V (uA) |
+|---|---|---|---|---|---|
+| tt | 2.58 | 2.25 to 2.27 | 85.4 | 84.7 | 2.96 / 3.19 |
+| ss_cold | 2.83 | 2.52 to 2.53 | 77.8 | 77.1 | 2.93 / 3.16 |
+| ss_hot | 2.33 | 2.31 | 80.9 | 80.2 | 2.68 / 2.88 |
+| ff_hot | 2.37 | 2.35 | 93.5 | 92.7 | 3.08 / 3.32 |
+| ff_cold | 2.56 | 2.28 to 2.29 | 90.0 | 89.3 | 3.28 / 3.56 |
+
+At ss_hot and ff_hot the bias block's own currents fall below the window near 2.35 V, above the
+detector's falling trip, so the window sets both edges there and the hysteresis does not show. The
+window lies 0.9 % below 78 % at ss_cold and 1.5 % above 92 % at ff_hot. In power-down the supervisor
+draws 0.02 to 0.18 nA (ff_hot, 3.6 V).
 
 The window's threshold device runs in strong inversion, so its threshold rises with temperature about as
 fast as the resistor (+0.55e-3/K), and both run high at ss. What is left is the resistor's process spread
