@@ -176,12 +176,20 @@ and 125 C (tt, 1.73 MOhm, `.noise` on the resistor alone, run in scratch), and i
 **No supply supervision.** The loss sense read "bias present" from about 0.5 V, so the hold was over
 before the chain could work and OUT followed the supply up: +10.5 dB on the 100 us ramp at ff_hot and
 3.0 V (`signoff sim ... startup`, schematic, before the supervisor), and a dip to 1.6 V never restarted
-the hold. With the supervisor the 100 us ramp peaks 0.2 dB and the 10 us ramp 0.32 dB at the same corner,
-and OUT is back within 1 dB 5.1 us after a 20 us dip to 1.6 V, with no peak above 0.28 dB.
+the hold. With the supervisor the worst peak of the three start-up cases is 1.25 dB (tt, 3.0 V, on the
+100 us ramp, whose hold ends while VDD is still rising), and the start-up settles within 6.31 us (ss_hot,
+3.6 V), against 3.68 us before, because the hold now waits for the supply (`signoff sim ... startup --at
+vdd=3.0,3.6`, schematic). After a 20 us dip to 1.6 V OUT peaks at most 0.59 dB above final and is back
+within 1 dB 5.3 to 7.2 us after the supply's return through 2.3 V (ss_cold the slowest, supply_dip bench
+at the five corners).
 
 **Partial bias.** The loss sense's pull-up ran from 2.0 to 5.35 uA over the corners, so it tripped at 26 to
 70 % of the bias. The window now trips near 85 %, but OUT follows the bias down to that point, and at
-x = 6 it rises as the bias to the power -5.5, so the trip comes after OUT has risen by several dB.
+x = 6 it rises as the bias to the power -5.5, so the trip comes after OUT has risen by several dB: 10.27 dB
+on a 1 us sag to 75 % at ss_hot, 3.0 V, 3.82 dB to 50 % and 1.75 dB to 35 %, against 16.7 dB at 75 %
+before (bias_partial bench, schematic, with the start-up device still in). A 2 dB limit needs a trip above
+about 96 % of the bias, inside the window's spread. A window moved up to about 95 % with a 15 % shorter
+resistor held OUT off at the nominal bias at ss_hot, 3.0 V (run in scratch).
 
 **Power-down current.** With pc clamped to VDD nothing defined vx and wx, and the NOR gate drew 2.4 uA at
 tt (supervisor bench). vx is now held high by a PMOS on pdrb, and the supervisor draws 0.02 nA.
