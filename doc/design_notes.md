@@ -176,9 +176,10 @@ and 125 C (tt, 1.73 MOhm, `.noise` on the resistor alone, run in scratch), and i
 **No supply supervision.** The loss sense read "bias present" from about 0.5 V, so the hold was over
 before the chain could work and OUT followed the supply up: +10.5 dB on the 100 us ramp at ff_hot and
 3.0 V (`signoff sim ... startup`, schematic, before the supervisor), and a dip to 1.6 V never restarted
-the hold. With the supervisor the worst peak of the three start-up cases is 1.25 dB (tt, 3.0 V, on the
-100 us ramp, whose hold ends while VDD is still rising), and the start-up settles within 6.31 us (ss_hot,
-3.6 V), against 3.68 us before, because the hold now waits for the supply (`signoff sim ... startup --at
+the hold. With the supervisor the 100 us ramp peaks 3.62 dB at ff_cold, 3.0 V (3.37 dB at 3.6 V) and
+1.25 dB or less elsewhere (tt, 3.0 V). The rising trip is 2.56 V at ff_cold, where the hold lasts about
+4 us, so it ends near 2.7 V while VDD still rises and the chain's release overshoots. The start-up
+settles within 6.31 us (ss_hot, 3.6 V), against 3.68 us before, because the hold now waits for the supply (`signoff sim ... startup --at
 vdd=3.0,3.6`, schematic). After a 20 us dip to 1.6 V OUT peaks at most 0.59 dB above final and is back
 within 1 dB 5.3 to 7.2 us after the supply's return through 2.3 V (ss_cold the slowest, supply_dip bench
 at the five corners).
