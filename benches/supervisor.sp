@@ -32,6 +32,20 @@ cnc nc 0 2p
 .control
 set num_threads=1
 set filetype=ascii
+
+* kT from the corner's temperature, and the sparse solver, since klu breaks .noise
+op
+let res_mohm = v(nres) / 1u / 1e6
+let kelvin = v(ntemp) + 273.15
+print res_mohm
+set resistance = $&res_mohm
+set kelvin = $&kelvin
+option sparse
+noise v(nres) ires dec 1 1k 10k
+setplot noise1
+let res_noise_ratio = onoise_spectrum[0] / sqrt(4 * 1.380649e-23 * $kelvin * $resistance * 1e6)
+print res_noise_ratio
+
 save v(vdd) v(xsup.vx) v(xsup.wx) v(ok) v(pc) i(vms)
 tran 100n 165u 0 200n
 write supervisor_supply.raw v(vdd) v(xsup.vx) v(xsup.wx) v(ok) v(pc)
@@ -64,19 +78,5 @@ tran 100n 20u 0 200n
 meas tran idd_off avg i(vms) from=15u to=20u
 let idd_pd_na = idd_off * 1e9
 print idd_pd_na
-
-* kT from the corner's temperature, and the sparse solver, since klu breaks .noise
-save v(nres) v(ntemp)
-op
-let res_mohm = v(nres) / 1u / 1e6
-let kelvin = v(ntemp) + 273.15
-print res_mohm
-set resistance = $&res_mohm
-set kelvin = $&kelvin
-option sparse
-noise v(nres) ires dec 1 1k 10k
-setplot noise1
-let res_noise_ratio = onoise_spectrum[0] / sqrt(4 * 1.380649e-23 * $kelvin * $resistance * 1e6)
-print res_noise_ratio
 .endc
 .end
