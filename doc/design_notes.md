@@ -169,9 +169,11 @@ against the threshold's, about plus or minus 8 % over the corners. The detector 
 copy of (VDD less the diode) over the resistor beats the pull-up. Its spread comes from the resistor and
 the diode's threshold, highest at ss_cold.
 
-The poly resistor is res_high_po, w = 0.35 um. In ngspice its noise is 4kTR within 0.01 % at -40, 27
-and 125 C (tt, 1.73 MOhm, `.noise` on the resistor alone, run in scratch), and it reads 1.676, 1.725 and
-1.831 MOhm at those temperatures, -0.43e-3/K below 27 C and +0.63e-3/K above.
+The poly resistor is res_high_po, w = 0.35 um. In ngspice its noise is 4kTR (res_noise_ratio = 1 at
+every corner in the supervisor bench, and at -40, 27 and 125 C at tt in a scratch deck), and the window's
+1733 um reads 1.676, 1.725 and 1.831 MOhm at those temperatures at tt, -0.43e-3/K below 27 C and
++0.63e-3/K above. Over the corners it reads 1.846 (ss_cold), 2.017 (ss_hot), 1.615 (ff_hot) and 1.478
+MOhm (ff_cold).
 
 **No supply supervision.** The loss sense read "bias present" from about 0.5 V, so the hold was over
 before the chain could work and OUT followed the supply up: +10.5 dB on the 100 us ramp at ff_hot and
