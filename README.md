@@ -22,7 +22,6 @@ offset the trim sets, subtracts a replica at zero input. Every matched device of
                     └─ j1 = 2·t1 ─────────────────────────────────┤                 ▲
     IREF ─► bias ─── pb pc nb nc, kd = 2·d ───────────────────────┘      trimdac ◄─ TRIM[5:0]
     PD ───► wake ─── pd, pdb to every block; hold keeps OUT steered to VSS until the chain has settled
-            supervisor ─ ok: VDD and the bias in range, or the hold starts again
 
 A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multiples are 4, 6, 2 and 5 of
 2.55 uA for SQa, SQb, SQ2 and SQo, and every cell input stays at or below 2.8 IB.
@@ -101,8 +100,7 @@ The transfer at tt with the trim at mid-code and the core extracted, from `make 
 | block | file | function |
 |---|---|---|
 | bias | spice/bias.sp | IREF diode and pb master in stacks of 20 um units on their own gate (nm), cascoded PMOS and NMOS distribution (pb, pc, nb, nc, nsense), the constant kd |
-| wake | spice/wake.sp | PD sequencing, hold and precharge timer on a kit MIM capacitor ending on one and two NMOS gate-source voltages, bias-loss sense |
-| supervisor | spice/supervisor.sp | supply detector with hysteresis and bias window on a poly resistor, whose ok gates the bias-loss sense |
+| wake | spice/wake.sp | PD sequencing, hold and precharge timer on a kit MIM capacitor, bias-loss sense |
 | scaler | spice/scaler.sp | ICTL diode and ratioed cascode mirrors: ja, j2 and j1 |
 | squarer | spice/squarer.sp | the up-down squarer loop, the cell with a replica (SQo) and the cell subtracting its own IB copies |
 | core | spice/core.sp | SQa, SQb, SQ2 and SQo with the x4 interstage mirror; drawn by layout/core.tcl |

@@ -43,7 +43,6 @@ a replica at zero input, whose offset the trim sets.
 |---|---|
 | bias | IREF diode and pb master in stacks of 20 um units, cascoded PMOS and NMOS distribution, the constant kd |
 | wake | PD decode, release sequence with hold and precharge on a MIM capacitor, loss-of-bias sense |
-| supervisor | supply detector with hysteresis and a bias window on a poly resistor |
 | scaler | ICTL diode and ratioed cascode copies ja = 0.316 Ictl, j2 = 0.154 Ictl, j1 = 0.094 Ictl |
 | core (drawn) | SQa, SQb, SQ2, SQo with bias sources, replica and the ×4 mirror |
 | summer | ×3 mirror on SQb's output, ×2.5 mirror on SQ2's, summing node jo |
