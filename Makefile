@@ -40,7 +40,7 @@ picture: layout
 check: test
 
 # block benches at the five corners: one job a bench and corner, JOBS at a time, each in its own folder
-BLOCK_BENCHES := squarer squarer_step loopstep headroom bias wake supervisor scaler summer precharge_stop trimdac outstage
+BLOCK_BENCHES := squarer squarer_step loopstep headroom bias wake scaler summer precharge_stop trimdac outstage
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 JOBS ?= 6
 

@@ -16,8 +16,7 @@ vsb vdd vddb 0
 vsw vdd vddw 0
 vss vdd vdds 0
 xbias vddb 0 iref pdr pdrb pb pc nb nc kd nsense bias
-xwake vddw 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl ok wake
-xsup vddw 0 pc pdrb ok supervisor
+xwake vddw 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
 xscaler vdds 0 ictl pd pdb pb nb nc ja j2 j1 scaler
 vja ja 0 1.6
 vj2 j2 0 1.6

@@ -10,8 +10,7 @@ cctl ictl 0 1p
 vpdin pdin 0 0
 
 xbias vdd 0 iref pdr pdrb pb pc nb nc kd nsense bias
-xwake vdd 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl ok wake
-xsup vdd 0 pc pdrb ok supervisor
+xwake vdd 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
 xscaler vdd 0 ictl pd pdb pb nb nc ja j2 j1 scaler
 vja ja 0 1.6
 vj2 j2 0 1.6

@@ -47,8 +47,7 @@ cref nref 0 1p
 vmref nref iref 0
 vrel nrel 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rrel nrel rpdin 1k
-xwake vdd 0 rpdin rpd rpdb rpdr rpdrb rhold rholdb rpre rpb rpc rnsense rnc rictl rok wake
-xsup vdd 0 rpc rpdrb rok supervisor
+xwake vdd 0 rpdin rpd rpdb rpdr rpdrb rhold rholdb rpre rpb rpc rnsense rnc rictl wake
 rictl rictl 0 1g
 cictl rictl 0 1p
 xbias vdd 0 iref rpdr rpdrb rpb rpc rnb rnc rkd rnsense bias

@@ -8,8 +8,7 @@ ciref iref 0 1p
 vpdin pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpdin pdsrc pdin 1k
 
-xwake vdd 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl ok wake
-xsup vdd 0 pc pdrb ok supervisor
+xwake vdd 0 pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
 cpre pre 0 0.2p
 xbias vdd 0 iref pdr pdrb pb pc nb nc kd nsense bias
 

@@ -206,9 +206,7 @@ def startup(folder):
         figures[f"peak_{case}_db"] = round(measure.overshoot_db(times, output, 0.0, reference), OVERSHOOT_DIGITS)
         figures[f"final_{case}_ua"] = final * 1e6
         figures[f"final_err_{case}_db"] = measure.db_ratio(final, reference)
-        figures[f"iref_peak_{case}_v"] = max(column(data, "viref", path))
     figures["settle_us"] = max(figures[f"settle_{case}_us"] for case in START_CASES)
-    figures["iref_peak_v"] = max(figures[f"iref_peak_{case}_v"] for case in START_CASES)
     figures["peak_db"] = max(figures[f"peak_{case}_db"] for case in START_CASES)
     return figures
 
@@ -254,69 +252,6 @@ def biasloss(folder):
     }
 
 
-DIP_EDGES = 1
-DIP_GUARD = 2e-6
-
-
-def supply_dip(folder):
-    # the return is the supply's rising edge through the middle of the dip. OUT before the dip is
-    # read up to DIP_GUARD ahead of the falling edge's middle, since OUT follows the edge down.
-    path = os.path.join(folder, "supply_dip.raw")
-    data = read_raw(path)
-    times = column(data, "time", path)
-    output = column(data, "iout", path)
-    supply = column(data, "supply", path)
-    falls, rises = measure.edges(times, supply, (max(supply) + min(supply)) / 2)
-    if len(falls) != DIP_EDGES or len(rises) != DIP_EDGES or rises[0] < falls[0]:
-        raise measure.MeasureError(f"{path}: {len(falls)} falls and {len(rises)} returns of the supply, expected one dip")
-    dip, back = falls[0], rises[0]
-    before_times, before_output = measure.between(times, output, times[0], dip - DIP_GUARD)
-    before = measure.final_value(before_times, before_output, FINAL_WINDOW)
-    if back > times[-1] - FINAL_WINDOW:
-        raise measure.MeasureError(f"{path}: the record ends inside the dip")
-    final = measure.final_value(times, output, FINAL_WINDOW)
-    return {
-        "peak_db": round(measure.overshoot_db(times, output, dip, final), OVERSHOOT_DIGITS),
-        "settle_us": measure.settle_time(times, output, back, final, 1.0) * 1e6,
-        "final_err_db": measure.db_ratio(final, before),
-        "low_v": min(supply),
-        "final_ua": final * 1e6,
-    }
-
-
-PARTIAL_SAGS = (0.75, 0.5, 0.35)
-
-
-def bias_partial(folder):
-    # each sag is judged against OUT settled before it, from its start to the start of the next
-    path = os.path.join(folder, "bias_partial.raw")
-    data = read_raw(path)
-    times = column(data, "time", path)
-    output = column(data, "iout", path)
-    level = column(data, "level", path)
-    starts, ends = measure.edges(times, level, 0.9)
-    if len(starts) != len(PARTIAL_SAGS) or len(ends) != len(PARTIAL_SAGS):
-        raise measure.MeasureError(f"{path}: {len(starts)} sags and {len(ends)} returns, expected {len(PARTIAL_SAGS)}")
-    figures = {}
-    rises = []
-    for number, (start, depth) in enumerate(zip(starts, PARTIAL_SAGS), 1):
-        end = ends[number - 1]
-        low = min(value for time, value in zip(times, level) if start <= time <= end)
-        if abs(low - depth) > 0.01:
-            raise measure.MeasureError(f"{path}: sag {number} reaches {low:g}, expected {depth:g}")
-        before_times, before_output = measure.between(times, output, times[0], start)
-        before = measure.final_value(before_times, before_output, FINAL_WINDOW)
-        stop = starts[number] if number < len(starts) else times[-1]
-        sag_times, sag_output = measure.between(times, output, start, stop)
-        rise = round(measure.overshoot_db(sag_times, sag_output, start, before), OVERSHOOT_DIGITS)
-        figures[f"rise_{round(depth * 100)}_db"] = rise
-        figures[f"return_err_{round(depth * 100)}_db"] = measure.db_ratio(
-            measure.final_value(sag_times, sag_output, FINAL_WINDOW), before)
-        rises.append(rise)
-    figures["rise_db"] = max(rises)
-    return figures
-
-
 BENCHES = {
     "transfer": transfer,
     "mismatch": mismatch,
@@ -324,8 +259,6 @@ BENCHES = {
     "step": step,
     "startup": startup,
     "biasloss": biasloss,
-    "supply_dip": supply_dip,
-    "bias_partial": bias_partial,
 }
 
 

@@ -37,6 +37,10 @@ xmbw bypass pdb bypass_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 xmbs bypass_tail nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb bypass vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+* start-up, the pin spills into nc until the reference cascode conducts, off once settled
+xmsu iref iref su vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsuw su pdb nc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * pc from an uncascoded sink of three units on nm, switched because nm stays up in power-down
 * four copies of the pc and nc branches, so that both settle within 2 us when the reference
 * returns while the chain starts up. one copy let the cascodes' gate charge hold pc low for 4 us.

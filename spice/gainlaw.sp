@@ -2,8 +2,7 @@
 .subckt gainlaw vdd vss iref ictl out pd trim0 trim1 trim2 trim3 trim4 trim5
 
 xbias vdd vss iref pdr_i pdrb_i pb pc nb nc jo nsense bias
-xwake vdd vss pd pd_i pdb_i pdr_i pdrb_i hold holdb pre pb pc nsense nc ictl ok wake
-xsup vdd vss pc pdrb_i ok supervisor
+xwake vdd vss pd pd_i pdb_i pdr_i pdrb_i hold holdb pre pb pc nsense nc ictl wake
 xscaler vdd vss ictl pd_i pdb_i pb nb nc ja j2 jo scaler
 xcore vdd vss ja j2 jo ob o2 oo pd_i pdb_i pre pb pc nb core
 xsummer vdd vss ob o2 jo pd_i pdb_i hold pb pc nb nc summer
@@ -20,7 +19,6 @@ cw_pdb pdb_i vss 50f
 cw_hold hold vss 20f
 cw_holdb holdb vss 20f
 cw_pre pre vss 20f
-cw_ok ok vss 20f
 cw_ja ja vss 20f
 cw_j2 j2 vss 20f
 cw_jo jo vss 30f

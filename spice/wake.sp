@@ -1,5 +1,5 @@
 * power-down buffers and hold timer
-.subckt wake vdd vss pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl ok
+.subckt wake vdd vss pdin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl
 
 * pd and pdb drivers
 * pd reaches the blocks about 0.5 us after the pin, through a slow rising edge on pdx, so that the
@@ -56,10 +56,7 @@ xmtl2 ramp hold tl3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * 10 to 13 uA from 4.3 uA.
 * a lost bias discharges the ramp, so the hold starts again when the reference returns.
 * the cascode keeps the sense off until nc is up too, because the scaler's control cascode needs it.
-* the supervisor's ok cuts the sink while the supply is low or the bias below its window, so that
-* either reads as a lost bias.
-xmbs bsn nsense bok vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmbok bok ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbs bsn nsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbsc sense nc bsn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbu1 sense vss bu1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbu2 bu1 vss bu2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -260,7 +260,7 @@ def test_wakeup_with_a_release_missing_fails(tmp_path):
         post.wakeup(str(tmp_path))
 
 
-def start_case(folder, case, ramp_end, delay=1e-6, tau=0.5e-6, peak=0.0, final=5e-6, end=None, pin=2.0):
+def start_case(folder, case, ramp_end, delay=1e-6, tau=0.5e-6, peak=0.0, final=5e-6, end=None):
     end = end or ramp_end + 15e-6
     times = [end * k / 3000 for k in range(3001)]
     output = []
@@ -269,8 +269,7 @@ def start_case(folder, case, ramp_end, delay=1e-6, tau=0.5e-6, peak=0.0, final=5
         value = 1e-12 if age < 0 else final * (1 - math.exp(-age)) + final * peak * age * math.exp(1 - age)
         output.append(value)
     write_raw(folder / f"startup_{case}.raw",
-              {"time": times, "iout": output, "rampend": [ramp_end] * len(times),
-               "viref": [pin * min(1.0, time / ramp_end) for time in times]}, "Transient Analysis")
+              {"time": times, "iout": output, "rampend": [ramp_end] * len(times)}, "Transient Analysis")
 
 
 def start_set(folder, reference=5e-6, **delays):
@@ -385,113 +384,3 @@ def test_biasloss_garbled_record_fails(tmp_path):
     path = tmp_path / "biasloss.raw"
     path.write_text(path.read_text().replace("e-0", "q-0", 1))
     assert post.main(["post", "biasloss", str(tmp_path)]) == 1
-
-
-@pytest.mark.parametrize("first, second", [("slow", "ramp"), ("ramp", "slow")])
-def test_startup_peak_takes_the_highest_case(tmp_path, first, second):
-    start_set(tmp_path)
-    start_case(tmp_path, first, {"ramp": 10e-6, "slow": 50e-6}[first], peak=1.0)
-    start_case(tmp_path, second, {"ramp": 10e-6, "slow": 50e-6}[second], peak=0.3)
-    figures = post.startup(str(tmp_path))
-    assert figures["peak_db"] == figures[f"peak_{first}_db"]
-    assert figures[f"peak_{first}_db"] > figures[f"peak_{second}_db"] > 0.5
-
-
-def dip_case(folder, before=5e-6, final=5e-6, kick=0.0, tau=0.5e-6, back_delay=2e-6, edges=1):
-    """Supply at 3.3 V dipping to 1.6 V from 21 to 43 us, OUT held off in the dip and restarting
-    back_delay after the return at 43 us with a bump of `kick` times final."""
-    times = [70e-6 * k / 7000 for k in range(7001)]
-    supply = []
-    output = []
-    for time in times:
-        low = 21e-6 <= time < 43e-6 or (edges == 2 and 50e-6 <= time < 52e-6)
-        supply.append(1.6 if low else 3.3)
-        age = (time - 43e-6 - back_delay) / tau
-        if time < 21e-6:
-            output.append(before)
-        elif age < 0:
-            output.append(1e-12)
-        else:
-            output.append(final * (1 - math.exp(-age)) + final * kick * age * math.exp(1 - age))
-    write_raw(folder / "supply_dip.raw", {"time": times, "iout": output, "supply": supply}, "Transient Analysis")
-
-
-def test_supply_dip_settling_after_the_return(tmp_path):
-    dip_case(tmp_path)
-    figures = post.supply_dip(str(tmp_path))
-    expected = 2e-6 - 0.5e-6 * math.log(1 - 10 ** (-1 / 20))
-    assert abs(figures["settle_us"] - expected * 1e6) < 0.02
-    assert figures["peak_db"] == 0.0
-    assert abs(figures["low_v"] - 1.6) < 1e-9
-
-
-def test_supply_dip_peak_and_final_error(tmp_path):
-    dip_case(tmp_path, before=5e-6 * 10 ** (-0.5 / 20), kick=1.0)
-    figures = post.supply_dip(str(tmp_path))
-    assert figures["peak_db"] > 2.0
-    assert abs(figures["final_err_db"] - 0.5) < 0.01
-
-
-def test_supply_dip_needs_one_dip(tmp_path):
-    dip_case(tmp_path, edges=2)
-    with pytest.raises(measure.MeasureError, match="2 falls"):
-        post.supply_dip(str(tmp_path))
-    assert post.main(["post", "supply_dip", str(tmp_path)]) == 1
-    (tmp_path / "supply_dip.raw").unlink()
-    assert post.main(["post", "supply_dip", str(tmp_path)]) == 1
-
-
-def partial_case(folder, rises=(0.0, 0.0, 0.0), depths=(0.75, 0.5, 0.35), final=5e-6):
-    """Reference sagging from 10, 50 and 90 us for 16 us each; OUT reaches 1 + rise times final
-    halfway through each sag and is back at final before the next."""
-    times = [130e-6 * k / 13000 for k in range(13001)]
-    level = []
-    output = []
-    sags = [(10e-6 + 40e-6 * number, depth, rise) for number, (depth, rise) in enumerate(zip(depths, rises))]
-    for time in times:
-        value = 1.0
-        current = final
-        for start, depth, rise in sags:
-            if start <= time < start + 16e-6:
-                value = depth
-                current = final * (1 + rise * math.sin(math.pi * (time - start) / 16e-6))
-        level.append(value)
-        output.append(current)
-    write_raw(folder / "bias_partial.raw", {"time": times, "iout": output, "level": level}, "Transient Analysis")
-
-
-@pytest.mark.parametrize("rises, worst", [((1.0, 0.0, 0.3), 75), ((0.3, 0.0, 1.0), 35)])
-def test_bias_partial_takes_the_worst_sag(tmp_path, rises, worst):
-    partial_case(tmp_path, rises=rises)
-    figures = post.bias_partial(str(tmp_path))
-    assert figures[f"rise_{worst}_db"] == pytest.approx(20 * math.log10(2.0), abs=0.05)
-    assert figures["rise_50_db"] == 0.0
-    assert figures["rise_db"] == figures[f"rise_{worst}_db"]
-    other = 35 if worst == 75 else 75
-    assert figures[f"rise_{other}_db"] == pytest.approx(20 * math.log10(1.3), abs=0.05)
-
-
-def test_bias_partial_held_output_reads_no_rise(tmp_path):
-    partial_case(tmp_path, rises=(-1.0, -1.0, -1.0))
-    figures = post.bias_partial(str(tmp_path))
-    assert figures["rise_db"] == 0.0
-    assert abs(figures["return_err_75_db"]) < 0.01
-
-
-def test_bias_partial_wrong_or_missing_sags_fail(tmp_path):
-    partial_case(tmp_path, depths=(0.75, 0.6, 0.35))
-    with pytest.raises(measure.MeasureError, match="sag 2"):
-        post.bias_partial(str(tmp_path))
-    partial_case(tmp_path, depths=(0.75, 1.0, 0.35))
-    assert post.main(["post", "bias_partial", str(tmp_path)]) == 1
-
-
-@pytest.mark.parametrize("high, low", [("slow", "zero"), ("zero", "slow")])
-def test_startup_reference_pin_peak(tmp_path, high, low):
-    start_set(tmp_path)
-    start_case(tmp_path, high, {"zero": 1e-8, "slow": 50e-6}[high], pin=3.4)
-    start_case(tmp_path, low, {"zero": 1e-8, "slow": 50e-6}[low], pin=2.5)
-    figures = post.startup(str(tmp_path))
-    assert figures[f"iref_peak_{high}_v"] == pytest.approx(3.4)
-    assert figures[f"iref_peak_{low}_v"] == pytest.approx(2.5)
-    assert figures["iref_peak_v"] == pytest.approx(3.4)

@@ -18,8 +18,7 @@ vtrimlo tlo 0 dc 0
 vtrimhi thi 0 dc {vdd}
 
 xbias vdd 0 iref pdr pdrb pb pc nb nc kd nsense bias
-xwake vdd 0 pdpin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl ok wake
-xsup vdd 0 pc pdrb ok supervisor
+xwake vdd 0 pdpin pd pdb pdr pdrb hold holdb pre pb pc nsense nc ictl wake
 xscaler vdd 0 ictl pd pdb pb nb nc jas j2s j1 scaler
 xcore vdd 0 ja j2 jo obc o2c ooc pd pdb pre pb pc nb core
 xsummer vdd 0 ob o2 sum pd pdb 0 pb pc nb nc summer

@@ -105,17 +105,8 @@ is within 1 dB. The x = 4.4 wake-up rows are not met at the slow and cold corner
 valid state. pc and nc now come from an uncascoded nb sink and a copy of the pc diode.
 
 **IREF pin overshoot.** Until nc rose, the reference cascode was off and the 10 uA charged the pin to
-3.3 to 5 V. A diode-connected NMOS from iref to nc carried that current during start-up and was off once
-settled. It has since been taken out (start-up device, below).
-
-**Start-up device.** The block has no state of zero current while IREF flows. With nc at zero the
-reference cascode is off, the pin charges up, nm follows it through rp, the pc sinks pull pc down and nc
-rises from pc's copy, so nothing holds the block at rest. Without the iref-to-nc device (xmsu, xmsuw) the
-start-up bench at tt settles 4.65 us after the 10 us ramp and 4.72 us from every node at 0 V, against
-4.55 and 4.61 us with it, the 100 us ramp peaks 1.11 dB against 1.06 dB, and the pin peaks at 1.90 V against
-1.79 V (`signoff sim ... startup --corner tt`, schematic, both with the supervisor). The wake-up at x = 6,
-ss_hot and 3.6 V takes 9.710 us without it and 9.718 us with it. No bench needs the device, so it was
-taken out.
+3.3 to 5 V. A diode-connected NMOS from iref to nc carries that current during start-up and is off once
+settled. The pin now peaks at 1.9 to 2.5 V.
 
 **Model length limit.** The kit's model bins stop at L = 20.2 um. The constant kd is one seventh of a unit
 from an NMOS series stack, then one eighth in unit PMOS devices, within about 2% at every corner.
@@ -132,71 +123,6 @@ is lost every block but the bias is now powered down, the bias keeps its own pow
 (pdr, pdrb), the pc and nc drivers are four times wider, and the loss sense sinks three units against a
 stronger pull-up (a weak one missed a 1 us drop at ss_hot). The hold capacitor is 30 x 30 um. The overshoot
 is now 0.7 dB or less at every corner.
-
-## Supervisor
-
-The supervisor (spice/supervisor.sp) holds OUT off while VDD is below its trip or the bias below its
-window. Its output ok gates the sink of the wake block's loss sense (xmbok), so a low supply or a weak bias
-reads as a lost bias: the timer ramp is discharged, every block but the bias is powered down, ICTL is
-clamped, and the hold starts again once ok rises. Both comparators run on copies of pc, so they draw
-nothing once the bias is powered down, and they can only read "good" where the bias carries current,
-which is also the least VDD at which OUT can.
-
-| part | devices | trip |
-|---|---|---|
-| bias window | 0.4 unit into 1.73 MOhm of res_high_po, across the gate of a w=0.42, l=20 NMOS fed 0.2 unit | bias at about 85 % of nominal |
-| supply detector | 4 um PMOS switch, 2.55 MOhm of res_high_po and an NMOS diode, copied against 0.2 unit, plus 0.04 unit while low | VDD near 2.6 V rising, 2.25 V falling |
-| ok | NOR of both, vx held high in power-down by a PMOS on pdrb | |
-
-Trip points of ok from the supervisor bench (`signoff sim benches/schematic.toml supervisor --at
-vdd=3.0,3.6`, schematic), the supply ramped at 21 to 25 mV/us and IREF at 0.05 uA/us:
-
-| corner | VDD rising (V) | VDD falling (V) | window, 3.0 V (%) | window, 3.6 V (%) | supply current, 3.0 / 3.6 V (uA) |
-|---|---|---|---|---|---|
-| tt | 2.58 | 2.25 to 2.27 | 85.4 | 84.7 | 2.96 / 3.19 |
-| ss_cold | 2.83 | 2.52 to 2.53 | 77.8 | 77.1 | 2.93 / 3.16 |
-| ss_hot | 2.33 | 2.31 | 80.9 | 80.2 | 2.68 / 2.88 |
-| ff_hot | 2.37 | 2.35 | 93.5 | 92.7 | 3.08 / 3.32 |
-| ff_cold | 2.56 | 2.28 to 2.29 | 90.0 | 89.3 | 3.28 / 3.56 |
-
-At ss_hot and ff_hot the bias block's own currents fall below the window near 2.35 V, above the
-detector's falling trip, so the window sets both edges there and the hysteresis does not show. The
-window lies 0.9 % below 78 % at ss_cold and 1.5 % above 92 % at ff_hot. In power-down the supervisor
-draws 0.02 to 0.18 nA (ff_hot, 3.6 V).
-
-The window's threshold device runs in strong inversion, so its threshold rises with temperature about as
-fast as the resistor (+0.55e-3/K), and both run high at ss. What is left is the resistor's process spread
-against the threshold's, about plus or minus 8 % over the corners. The detector trips when the diode's
-copy of (VDD less the diode) over the resistor beats the pull-up. Its spread comes from the resistor and
-the diode's threshold, highest at ss_cold.
-
-The poly resistor is res_high_po, w = 0.35 um. In ngspice its noise is 4kTR (res_noise_ratio = 1 at
-every corner in the supervisor bench, and at -40, 27 and 125 C at tt in a scratch deck), and the window's
-1733 um reads 1.676, 1.725 and 1.831 MOhm at those temperatures at tt, -0.43e-3/K below 27 C and
-+0.63e-3/K above. Over the corners it reads 1.846 (ss_cold), 2.017 (ss_hot), 1.615 (ff_hot) and 1.478
-MOhm (ff_cold).
-
-**No supply supervision.** The loss sense read "bias present" from about 0.5 V, so the hold was over
-before the chain could work and OUT followed the supply up: +10.5 dB on the 100 us ramp at ff_hot and
-3.0 V (`signoff sim ... startup`, schematic, before the supervisor), and a dip to 1.6 V never restarted
-the hold. With the supervisor the 100 us ramp peaks 3.62 dB at ff_cold, 3.0 V (3.37 dB at 3.6 V) and
-1.25 dB or less elsewhere (tt, 3.0 V). The rising trip is 2.56 V at ff_cold, where the hold lasts about
-4 us, so it ends near 2.7 V while VDD still rises and the chain's release overshoots. The start-up
-settles within 6.31 us (ss_hot, 3.6 V), against 3.68 us before, because the hold now waits for the supply (`signoff sim ... startup --at
-vdd=3.0,3.6`, schematic). After a 20 us dip to 1.6 V OUT peaks at most 0.59 dB above final and is back
-within 1 dB 5.3 to 7.2 us after the supply's return through 2.3 V (ss_cold the slowest, supply_dip bench
-at the five corners).
-
-**Partial bias.** The loss sense's pull-up ran from 2.0 to 5.35 uA over the corners, so it tripped at 26 to
-70 % of the bias. The window now trips near 85 %, but OUT follows the bias down to that point, and at
-x = 6 it rises as the bias to the power -5.5, so the trip comes after OUT has risen by several dB: 10.27 dB
-on a 1 us sag to 75 % at ss_hot, 3.0 V, 3.82 dB to 50 % and 1.75 dB to 35 %, against 16.7 dB at 75 %
-before (bias_partial bench, schematic, with the start-up device still in). A 2 dB limit needs a trip above
-about 96 % of the bias, inside the window's spread. A window moved up to about 95 % with a 15 % shorter
-resistor held OUT off at the nominal bias at ss_hot, 3.0 V (run in scratch).
-
-**Power-down current.** With pc clamped to VDD nothing defined vx and wx, and the NOR gate drew 2.4 uA at
-tt (supervisor bench). vx is now held high by a PMOS on pdrb, and the supervisor draws 0.02 nA.
 
 ## Output stage and trim
 
