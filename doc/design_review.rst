@@ -6,8 +6,9 @@ corners, budgets and start-up cases. Each row is a failing case that the review
 showed for the first plan, the fix carried into the design, and the bench or
 run that now covers it. A second review added the rows marked R2. Rows 10 to 19
 came from a review of the first whole-macro schematic, 20 to 25 from a review of
-the revised plan, 26 and 27 from slips planted in copies of the schematic, and
-28 to 31 from a review of the closed schematic with the drawn core.
+the revised plan, 26 and 27 from slips planted in copies of the schematic,
+28 to 35 from a review of the closed schematic with the drawn core, and 36 and
+37 from slips planted in copies of that design.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +234,61 @@ the revised plan, 26 and 27 from slips planted in copies of the schematic, and
        static points at tt, ss_cold and ss_hot, and the sign-off configuration no
        longer sets itl2, which tripled every gmin-stepping fallback.
      - CI time recorded in the README
+   * - 32
+     - The ua and d2 precharge sinks ran for the whole of pre however close the
+       gate already was, pre ended on an NMOS threshold and the hold on one that
+       followed VDD. After a 0.6 to 1 us pulse ua ended 100 mV and ob 203 mV
+       under their levels, and sf at -40 C and 3.0 V overshot 2.41 to 2.43 dB
+       at x = 6.
+     - serious
+     - ua's sink has a replica stop like ob's and o2's, and the d2 sinks are
+       taken out. pre ends when the timer ramp passes one NMOS gate-source
+       voltage and the hold when it passes two, against the same pull-up, so
+       pre is 0.48 to 0.51 of the hold and the hold no longer grows with VDD.
+       x = 6 releases in 8.93 us at ss_hot, 3.6 V and overshoots 0.04 to 0.82
+       dB (single-corner wakeup runs, extracted core), and within 8.91 us and
+       0.73 dB at sf and fs. x = 4.4 still misses at ss_cold and ff_hot, since
+       an NMOS-threshold hold is 1.5 times longer at ss_cold than at ff_hot.
+     - wakeup rows at x = 4.4, 6 and 9; wake block bench; mixed corners in
+       benches/crossings.toml
+   * - 33
+     - No supply supervision: the loss sense read "bias present" from about
+       0.5 V, so OUT followed a slow supply ramp (+25.6 dB at ff_hot, 3.0 V)
+       and a dip to 1.6 V never restarted the hold.
+     - serious
+     - Open. A supply detector with hysteresis was built and taken out with
+       its bias window (row 34); listed as supply_supervision.
+     - signoff/pending
+   * - 34
+     - A partial loss of IREF was not seen: 75% gave +16.7 dB, 50% 2.6 times
+       full scale, and the sense tripped at 26 to 70% of the bias.
+     - serious
+     - Open. A window of a poly resistor against an NMOS threshold tripped at
+       77 to 93% over the sign-off corners but above the nominal bias at ss
+       with low resistance and at fs, -40 C, where it held OUT off, so it was
+       taken out. A window near 85% would still let a sag to 75% lift OUT by
+       about 10 dB, since OUT follows the bias as IB^-5.5 until the trip.
+     - signoff/pending (bias_window, bias_partial)
+   * - 35
+     - In power-down the pins sank the receiver's sources (44 uA from ICTL and
+       10 uA from IREF at x = 4.4) while the VDD current read 0.03 uA.
+     - minor
+     - Kept in the circuit: IREF holds the reference gate for the wake-up, and
+       the ICTL clamp keeps the pin inside the rails. The datasheet states both
+       currents and what the receiver must do with its sources, and the
+       powerdown bench prints the pin currents beside the supply current.
+     - powerdown bench; datasheet, pins in power-down
+   * - 36
+     - The bias block's start-up device could be taken out and no row moved.
+     - serious
+     - Open. Runs with the supervisor in showed no zero-current state while
+       IREF flows, and the start-up within 0.1 us without the device; with the
+       supervisor taken out the device stays in.
+     - signoff/pending (startup_device)
+   * - 37
+     - Taking out the d2 precharge improved the x = 4.4 release, so the
+       precharge as drawn was not justified by its rows.
+     - minor
+     - Taken out (row 32); with ua's stop the release moved by 0.17 us at most
+       at x = 4.4, 6 and 9 without it.
+     - wakeup rows at x = 4.4, 6 and 9

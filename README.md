@@ -28,8 +28,11 @@ A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multi
 
 ## Results
 
-Figures from `signoff run signoff/gainlaw.toml` on the design of this commit (run in a worktree of
-it, not a clean clone, while other jobs shared the machine), with the core extracted from its layout
+Figures from `signoff run signoff/gainlaw.toml` on the design before the release's new timer and
+precharge stops (run in a worktree, not a clean clone, while other jobs shared the machine), except the
+wake-up and PD-entry rows, which come from single-corner wakeup runs of the design of this commit at the
+corners where each was worst (design notes); no whole sign-off run was made on this design. The core
+is extracted from its layout
 (capacitance only) and every other block as schematic, and the core row from `signoff run
 signoff/core.toml`. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
 ss_hot (3.0 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), and where the row says so at
@@ -40,8 +43,8 @@ ss_hot (3.0 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), and whe
 | error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.56 dB | tt | met |
 | error at every corner and supply, typical code | within 1.5 dB | 1.16 dB | ss_hot, 3.0 V | met |
 | error after one-point trim, 30 mismatch samples | within 1.5 dB | 0.98 dB | tt, sample 19 | met |
-| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.70 us | ss_hot, 3.6 V | met |
-| wake-up overshoot, x = 6 | under 2 dB | 1.36 dB | ff_cold, 3.0 V | met |
+| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.45 us | ss_cold, 3.0 V (single-corner runs) | met where run |
+| wake-up overshoot, x = 6 | under 2 dB | 0.82 dB | ss_hot, 3.6 V (single-corner runs) | met where run |
 | power-down supply current | 1 uA or less | 0.044 uA | ff_hot | met |
 | supply current at x = 9 | 0.8 mA or less | 0.775 mA | tt | met |
 | start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 3.68 us | ss_hot | met |
@@ -58,10 +61,10 @@ The project's own rows:
 | mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.62 and 1.21 dB | 125 C not met, -40 C met |
 | trim code range and spread | 1 to 62, sigma 8 codes | 22 to 45, sigma 6.53 | met |
 | largest step between neighbouring codes | 2 LSB | 1.08 LSB | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.13 us, 0.03 dB | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | 11.16 us at ss_hot, 3.0 V; 3.95 dB at ff_cold, 3.0 V | not met |
+| wake-up at x = 9 | 10 us, 2 dB | 8.43 us, 0.01 dB at ss_hot, 3.6 V (single-corner run) | met where run |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.03 us and 3.36 dB at ff_hot, 3.6 V; 10.86 us at ss_cold, 3.0 V (single-corner runs) | not met |
 | settled current against the held value, x = 6, 4.4 and 9 | within 0.2 dB | 1.0049 (0.042 dB) at ss_hot, 3.0 V, x = 4.4 | met |
-| OUT after PD rises against before, x = 6, 4.4 and 9 | 1.0 | 1.0015 at ss_cold, 3.0 V, x = 6 | not met |
+| OUT after PD rises against before, x = 6, 4.4 and 9 | 1.0 | 1.0015 at ss_cold, 3.0 V, x = 6 (single-corner run) | not met |
 | bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.60 dB, 1.86 V | met |
 | bias loss: OUT while IREF is away, x = 6 | 2 dB | 0.74 dB at ss_hot | met |
 | model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.090 dB at ss_hot | met |
@@ -132,19 +135,20 @@ prints `signoff/pending` first.
 | benches/crossings.toml | models | the same benches at the crossings of the specification's ranges |
 
 A whole `.ci/run` on a clean clone with an empty HOME took 53 minutes on 8 cores for commit ed3b7ea
-(3158 s, while another 19-minute job shared the machine), against the 30 minutes aimed at. The ramps
-and operating points of the benches have since been made cheaper (Design notes, Benches and
-simulator), which puts an estimate from single runs at 20 to 30 minutes on an idle machine. On the
-design of this commit the sign-off rows of `signoff run signoff/gainlaw.toml` took 2058 s while two
-30-sample runs and a helper's wake-up runs shared the machine (load about 13 on 8 cores); it ended with
-every failure on the pending list once three met rows were taken off it. A clean-clone `.ci/run` of
-this design was not timed on an idle machine, so the 30-minute aim is estimated, not shown.
+(3158 s, while another 19-minute job shared the machine), against the 30 minutes aimed at. A clean-clone
+run of cea877c, the design before the release's new timer, was stopped after 118 minutes inside its
+wake-up runs while other runs shared the machine: eight decks at once run at about a third of their
+own speed here, and each deck holds about 1.1 GB and takes about 70 s to load (Design notes, CI time on a
+shared machine). The transfer, mismatch and wakeup benches now solve with KLU, about a quarter off their
+transient time with the same figures. No `.ci/run` has been made on the design of this commit, so its
+time and verdict are not shown.
 
 `signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of commit
 d50e32e: SIGNOFF FAIL, with the twelve rows then pending open and its lock, faults and every other check
-passed. It was not run again. The rows that stand open now are the five of `signoff/pending`
+passed. It was not run again. The rows that stand open now are the five rows of `signoff/pending`
 (error_mismatch_hot, wakeup_time_x44, wakeup_overshoot_x44, pd_entry, pd_entry_ends), each with its
-figure and cause. None of them has out_of_reach in the lock, which only the lock's owner sets, so no
+figure and cause, and beside them the parts not built: supply supervision, the bias window, the rows
+startup_peak, supply_dip and bias_partial, and the bias block's start-up device. None of them has out_of_reach in the lock, which only the lock's owner sets, so no
 release can be cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.
 
 signoff's tables say "on the schematic" for every row of signoff/gainlaw.toml and write "schematic" in the
@@ -157,9 +161,12 @@ summer, the summer's precharge stops, trimdac and outstage) at the five corners 
 doc/block_benches.md. `make matching` runs the matching decomposition over 30 samples and writes
 doc/matching.md. `make crossings` runs each block's shortest bench at the crossings and writes
 doc/crossings.md. These take longer than CI allows and are run by hand; their records are committed. The
-crossings record was run before the precharge stops on the summing mirrors, the wider precharge-phase
-threshold, the feeds' own cascode gate and the stronger bias-loss pull-up, and the block record before
-the bias master's resize and the trim DAC's larger step; neither has been run again.
+crossings record was run before the precharge stops on the summing mirrors, the feeds' own cascode gate,
+the stronger bias-loss pull-up and the release's new timer, and the block record before the bias
+master's resize and the trim DAC's larger step. A crossings run of a design with a supply and bias
+supervisor found it holding OUT off at three crossings and at fs, -40 C, so the supervisor was taken
+out and that record was not kept (design notes, supervisor); `make crossings` now also runs the wakeup
+bench at x = 6 at sf and fs, -40 and 125 C.
 
 The model (gainlaw/model.py) composes the law from block runs of the same corner: the scaler's copies,
 each squarer's law over its input range, the summer's gains, the trim DAC's step, the output gain, the

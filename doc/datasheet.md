@@ -116,30 +116,48 @@ rows include.
 ## Power-down and wake-up
 
 PD high cuts every branch from VDD and clamps the internal gates but the reference diode's, which IREF
-keeps near its level (Operating conditions); OUT falls to leakage. PD low releases the
-bias first, then the chain with a precharge of the interstage gates, and OUT last, after a hold timed
-by a bias current on a MIM capacitor. A bias lost while running (IREF missing or dropped) restarts the
-hold, so OUT stays held until the bias returns and then rises without overshoot past 2 dB. The loss
-sense trips when the bias has fallen to about 27 to 70% of its value over the corners, or at once when the
-IREF pin falls below the reference gate; until then OUT rises by up to 0.74 dB (biasloss bench, ss_hot, a
-drop at x = 6, sign-off run).
+keeps near its level (Operating conditions); OUT falls to leakage. PD low releases the bias first, then
+the chain, and OUT last, after a hold timed by a bias current into a MIM capacitor. For about half the
+hold (pre) the interstage gates ua, ob and o2 are pulled down, each by a sink that stops itself once a
+replica of its mirror's unit shows the gate near its level, so a gate that a short power-down left near
+its level is not disturbed. pre ends when the timer ramp passes one NMOS gate-source voltage and the hold
+when it passes two, so pre takes 0.48 to 0.51 of the hold at every corner and supply, and the hold lasts
+5.0 to 7.7 us (wake block bench, schematic). A bias lost while running (IREF missing or dropped) restarts
+the hold, so OUT stays held until the bias returns. The loss sense trips when the bias has fallen to
+about 27 to 70% of its value over the corners, so a partial loss of IREF is not seen, and nothing
+watches VDD: on a slow supply ramp OUT follows the supply up before it settles (Results).
 
-At x = 6 OUT is within 1 dB of its final value 6.6 to 9.7 us after PD falls, with at most 1.36 dB of
-overshoot (wakeup bench at every corner, 3.0 and 3.6 V, extracted core, sign-off run); the slowest release is at
-ss_hot and 3.6 V, where the hold is longest, and the largest overshoot at ff_cold and 3.0 V after a 1 us
-pulse. x = 9 takes at most 9.1 us. During the hold the gates of the two summing mirrors are pulled down
-until a replica of each mirror's unit stops the sink above its x = 4.4 level, and the squarers' own
-currents take them the rest of the way. At x = 4.4, where SQo's result is under 0.5% of its
-subtraction, OUT takes 8.9 to 11.2 us and overshoots up to 3.95 dB after a 1 us pulse at 3.0 V; it
-settles to within 0.5% of its held value at every corner. A receiver that starts its burst at the low
-end of the gain law should release PD about 12 us before it needs the output.
+At x = 6 OUT is within 1 dB of its final value 6.8 to 9.5 us after PD falls, with at most 0.82 dB of
+overshoot, and x = 9 takes at most 8.4 us (wakeup bench with pulses of 0.1, 0.5, 1 and 10 us, extracted
+core, runs at ss_hot and ss_cold, the slowest, and ff_cold and ff_hot; the whole sign-off run was not
+made on this design). At x = 4.4, where SQo's result is under 0.5% of its subtraction, OUT takes up to
+11.0 us and overshoots up to 3.4 dB at ff_hot, 3.6 V: the NMOS-threshold hold is 1.5 times longer at
+ss_cold than at ff_hot, too long for x = 4.4 at the one and too short at the other. A receiver that
+starts its burst at the low end of the gain law should release PD about 12 us before it needs the
+output. A PD pulse shorter than about 0.7 us starts the dump but never powers the chain down, so OUT
+comes back within 0.3 us.
+
+### Pins in power-down
+
+The supply current in power-down excludes the pins. IREF flows on into the reference diode, which holds
+the reference gate for the wake-up above, and ICTL flows to VSS through the clamp that keeps the pin
+inside the rails while the bias is off. At ff_hot with both sources on, the powerdown bench reads
+0.044 uA from VDD, 10.0 uA into IREF and 90 uA into ICTL at x = 9 (`signoff sim signoff/gainlaw.toml
+powerdown --corner ff_hot`, extracted core, on the design before the release's new timer, which draws
+nothing in power-down). IREF must stay on through power-down, since the wake-up figures assume it; a
+reference that arrives with the release is the late-reference case of the biasloss bench. ICTL may be
+switched off with PD to save its current. The benches keep it on through power-down, and a release
+into an ICTL that starts with PD's fall was not run.
 
 ![wake-up at x = 6](wakeup_corners.png)
 
 ## Results
 
 Each row is the worst over the five corners, and over 3.0 and 3.6 V where the row says so, from the
-sign-off run of this commit unless it says otherwise.
+sign-off run of the design before the release's new timer and precharge stops unless it says otherwise.
+The wake-up and PD-entry rows come from single-corner wakeup runs of the design of this commit at the
+corners where each row was worst (design notes, end of the precharge phase and stop on ua's precharge);
+no whole sign-off run was made on it.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
@@ -151,14 +169,14 @@ sign-off run of this commit unless it says otherwise.
 | trim code range | 1 to 62 | 22 to 45 | tt, 30 samples | extracted core | met |
 | trim code sigma | 8 codes | 6.53 codes | tt, 30 samples | extracted core | met |
 | largest step between codes | 2 LSB | 1.08 LSB | tt, 30 samples | extracted core | met |
-| wake-up to within 1 dB, x = 6 | 10 us | 9.70 us | ss_hot, 3.6 V | extracted core | met |
-| wake-up overshoot, x = 6 | 2 dB | 1.36 dB | ff_cold, 3.0 V | extracted core | met |
-| wake-up at x = 9 | 10 us, 2 dB | 9.13 us, 0.03 dB | ss_hot, 3.6 V; tt, 3.0 V | extracted core | met |
-| wake-up at x = 4.4 | 10 us, 2 dB | 11.16 us, 3.95 dB | ss_hot, 3.0 V; ff_cold, 3.0 V | extracted core | not met |
+| wake-up to within 1 dB, x = 6 | 10 us | 9.45 us | ss_cold, 3.0 V | extracted core, single-corner runs | met where run |
+| wake-up overshoot, x = 6 | 2 dB | 0.82 dB | ss_hot, 3.6 V | extracted core, single-corner runs | met where run |
+| wake-up at x = 9 | 10 us, 2 dB | 8.43 us, 0.01 dB | ss_hot, 3.6 V | extracted core, single-corner run | met where run |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.03 us, 3.36 dB | ff_hot, 3.6 V | extracted core, single-corner runs | not met |
 | settled current after release, x = 6 | within 0.2 dB | 0.99999 of the held value | ff_hot, 3.0 V | extracted core | met |
 | settled current after release, x = 4.4 and 9 | within 0.2 dB | 1.0049 of the held value (0.042 dB) | ss_hot, 3.0 V, x = 4.4 | extracted core | met |
-| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core | not met |
-| the same at x = 4.4 and 9 | 1.0 | 1.0001 | ff_cold, 3.0 V, x = 4.4 | extracted core | not met |
+| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core, single-corner run | not met |
+| the same at x = 4.4 and 9 | 1.0 | 1.0001 | ff_hot, 3.6 V, x = 4.4 | extracted core, single-corner run | not met |
 | bias loss: overshoot | 2 dB | 0.60 dB | ss_cold | extracted core | met |
 | bias loss: OUT while IREF is away | 2 dB | 0.74 dB | ss_hot | extracted core | met |
 | bias loss: ICTL pin below VDD | 0 V or more | 1.86 V | ss_cold | extracted core | met |
@@ -195,7 +213,10 @@ Each block's shortest bench was run once at the crossings that no sign-off corne
 hot at 3.0 V, slow and cold at 3.6 V, and resistors and capacitors at their high corner with fast
 devices and their low corner with slow ones (`make crossings`, schematic, the crossings record). That
 run predates the precharge stops on the summing mirrors, the wider precharge-phase threshold, the feeds'
-own cascode gate, the stronger bias-loss pull-up and the bias master's resize, and was not repeated.
+own cascode gate, the stronger bias-loss pull-up, the bias master's resize and the release's new timer
+and stops, and was not repeated on this design. The wake-up at x = 6 at sf and fs, -40 and 125 C, 3.0 and
+3.6 V released within 8.91 us and 0.73 dB (wakeup bench on benches/crossings.toml, schematic, with the
+hold sense in an earlier form within 1% of the present hold).
 
 At the six crossings every block kept its function: the squarer law within 1.64% (ss_hot_rc_low), the
 scaler's copies within 0.13% and the summer's mirrors within 0.065%, the trim DAC's step at 5.2 to

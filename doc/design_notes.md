@@ -124,6 +124,38 @@ is lost every block but the bias is now powered down, the bias keeps its own pow
 stronger pull-up (a weak one missed a 1 us drop at ss_hot). The hold capacitor is 30 x 30 um. The overshoot
 is now 0.7 dB or less at every corner.
 
+## Supervisor, built and taken out
+
+A supervisor block was built to hold OUT as a lost bias does while VDD or the bias is out of range. Its
+output ok cut the sink of the wake block's loss sense, so a low supply or a weak bias discharged the
+timer ramp, powered the chain down and clamped ICTL. It ran on copies of pc and drew 2.7 to 3.6 uA.
+
+| part | devices | trip over the sign-off corners |
+|---|---|---|
+| bias window | 0.4 unit into 1.73 MOhm of res_high_po (w=0.35 l=1733), across the gate of a w=0.42 l=20 NMOS fed 0.2 unit | 77.1 to 93.5% of the nominal bias |
+| supply detector | 4 um PMOS switch, 2.55 MOhm of res_high_po and an NMOS diode, copied against 0.2 unit, with 0.04 unit more while low | 2.33 to 2.83 V rising, 2.25 to 2.53 V falling |
+
+(supervisor bench at 3.0 and 3.6 V, schematic.) On the sign-off corners it did its job: the 100 us ramp's
+peak fell from +10.5 to 0.29 dB at ff_hot, 3.0 V, a 20 us dip to 1.6 V peaked at most 0.59 dB and was back
+within 1 dB in 5.3 to 7.2 us, and a sag of IREF to 75% gave 10.27 dB at ss_hot, 3.0 V against 16.7 dB
+(start-up, supply_dip and bias_partial benches, schematic, before the release's new timer). The 100 us
+ramp still peaked 3.62 dB at ff_cold, 3.0 V, where the hold ended near 2.7 V on a rising supply, and a
+window near 85% cannot keep a sag under 2 dB, since OUT follows the bias as IB^-5.5 at x = 6 until the
+trip.
+
+**Window above the nominal bias at the crossings.** The window's trip is the resistor's drop at 0.4 unit
+against an NMOS threshold, and the sign-off corners pair slow devices with high resistance and fast ones
+with low, so the two trends cancelled there. At ss with the resistors at their low corner (ss_hot_rc_low,
+ss_cold_rc_low) the trip lies above the nominal bias, ok never rose, and the hold never ended: the
+supervisor bench found neither edge, and the wake, trimdac and start-up benches of `make crossings` found
+no end of the hold. At fs, -40 C (3.0 and 3.6 V) and fs, 125 C, 3.0 V the wakeup bench at x = 6 read OUT
+near zero after every release, and the wake bench at fs_cold found no end of the hold, while the same
+bench without the supervisor ends it 6.16 us after the release (wake bench, fs_cold and ss_hot_rc_low,
+schematic, with and without the supervisor). A window whose trip moves with the resistor against a
+threshold cannot sit near 85% at every crossing, so the supervisor was taken out of the macro; its next
+form needs a reference that does not set the resistor against a device threshold, or a trip low enough
+to clear the nominal bias at the worst crossing.
+
 ## Output stage and trim
 
 **Fixed cascode bias.** A cascode gate from pc cannot cover 0.1 to 12.5 uA at every corner. The output
@@ -517,7 +549,7 @@ kept. A whole `signoff run signoff/gainlaw.toml` of the design with the resized 
 so the idle figure is still an estimate.
 
 **CI time on a shared machine.** A clean-clone `.ci/run` of cea877c started on an idle machine, with
-two helpers' niced runs joining it a few minutes later, had taken over 95 minutes when it was read. Each
+two helpers' niced runs joining it a few minutes later, was stopped after 118 minutes, inside its wake-up runs and before its verdict. Each
 mismatch sample took 666 to 1067 s in it against about 220 to 350 s alone (copies of sample 1's deck run
 outside CI while the machine was loaded), and each wake-up run 993 to 1712 s against 314 to 475 s, so eight
 runs at once share the machine at about a third of their own speed. A deck holds about 1.1 GB and takes
