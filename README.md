@@ -76,9 +76,11 @@ copy of one master, whose common error Iout follows as IB^-7 at the top of the s
 by one sample, the x = 4.4 wake-up and PD-entry rows as before; each is in `signoff/pending` with its
 cause.
 
-The drawn core is 717 by 968 um (0.69 mm^2 in its bounding box, 0.11 mm^2 of gate), with 50 pF of
-wiring capacitance extracted; it passes Magic's DRC and the kit's KLayout deck, and matches its
-schematic in netgen. The supply current is under the specification but above the 650 uA design target.
+The drawn core is about 723 by 940 um (layout/core.tcl's summary, 0.68 mm^2 in its bounding box), with
+ua's precharge stop in and the d2 precharge sinks out; it passes Magic's DRC and the kit's KLayout deck
+and matches its schematic in netgen (`signoff run signoff/core.toml` on the redrawn core, run before the
+last records). Its gate area and extracted capacitance were last read on the core before this change
+(0.11 mm^2 of gate, 50 pF of wiring). The supply current is under the specification but above the 650 uA design target.
 Every row that is not met, and the parts not built yet, are listed with their figures and causes in
 `signoff/pending`.
 

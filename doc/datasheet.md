@@ -307,8 +307,9 @@ Output current noise from .noise of the whole macro at tt, 27 °C, with the core
 
 ## Area and layout
 
-The drawn core is 717 by 968 um (0.69 mm² in its bounding box, 0.11 mm² of gate), with 50 pF of wiring
-capacitance extracted. It passes Magic's DRC and matches its schematic in netgen (core configuration,
+The drawn core is about 723 by 940 um (0.68 mm² in its bounding box, from its layout script's summary).
+Its 0.11 mm² of gate and 50 pF of wiring capacitance were read on the core before ua's precharge stop
+was added and the d2 precharge sinks taken out. It passes Magic's DRC and matches its schematic in netgen (core configuration,
 `signoff run signoff/core.toml`). Each squarer's loop devices, main and replica together, form one
 common-centroid array with dummies at the row ends; the matched PMOS sources and mirrors form another.
 The other blocks are schematic and not yet drawn.
