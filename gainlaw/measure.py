@@ -143,6 +143,11 @@ def between(times, values, start, end):
     return [time for time, _ in picked], [value for _, value in picked]
 
 
+def next_event(events, time, default):
+    """The first of `events` after `time`, or `default` when none follows."""
+    return min([event for event in events if event > time], default=default)
+
+
 def peak_ratio(times, values, event, window, after_window=None):
     """Peak in the `after_window` (default `window`) after an event over the peak in the `window` before it."""
     _, before = between(times, values, event - window, event)

@@ -135,18 +135,13 @@ def bench_mismatch(p):
 def mismatch(p):
     """dB per sigma of each source after a one-point trim at x = 4.4, and the trim residue."""
     nominal = perturbed_output(FINE_X, p, {})
-    nominal_trim_point = perturbed_output(TRIM_X, p, {})
-    gain = p.laws["gain"](TRIM_X)
     sources = {f"SQ{cell} loop, {loop_sigma(cell) * 1e3:.2f} mV": {f"delta_{cell}": loop_sigma(cell)}
                for cell in ("a", "b", "2", "o")}
     sources.update({f"{name}, {sigma * 100:.2f}%": {name: sigma} for name, sigma in RATIO_SIGMA.items()})
     rows = []
     total = np.zeros_like(FINE_X)
     for label, errors in sources.items():
-        shifted = perturbed_output(TRIM_X, p, errors)
-        trim_current = (nominal_trim_point - shifted) / gain
-        trimmed = perturbed_output(FINE_X, p, errors, trim_current)
-        change = 20 * np.log10(trimmed / nominal)
+        change = trimmed_change(p, errors, nominal)
         rows.append((label, float(np.max(np.abs(change)))))
         total += change ** 2
 

@@ -134,7 +134,7 @@ def releases(path):
             f"{path}: {len(falls)} releases and {len(rises)} entries, expected {WAKE_RELEASES} and {WAKE_RELEASES - 1}")
     results = []
     for release in falls:
-        end = min([rise for rise in rises if rise > release], default=times[-1])
+        end = measure.next_event(rises, release, times[-1])
         segment_times, segment_output = measure.between(times, output, release, end)
         final = measure.final_value(segment_times, segment_output, FINAL_WINDOW)
         settle = measure.settle_time(segment_times, segment_output, release, final, 1.0)
@@ -144,7 +144,7 @@ def releases(path):
     # release whose own overshoot belongs to that release
     entries = []
     for rise in rises:
-        release = min([fall for fall in falls if fall > rise], default=times[-1])
+        release = measure.next_event(falls, rise, times[-1])
         ratio = measure.peak_ratio(times, output, rise, ENTRY_WINDOW, min(ENTRY_WINDOW, release - rise))
         entries.append(round(ratio, ENTRY_DIGITS))
     return results, entries
@@ -227,7 +227,7 @@ def biasloss(folder):
     overshoots = []
     finals = []
     for arrival in arrivals:
-        end = min([drop for drop in drops if drop > arrival], default=times[-1])
+        end = measure.next_event(drops, arrival, times[-1])
         segment_times, segment_output = measure.between(times, output, arrival, end)
         final = measure.final_value(segment_times, segment_output, FINAL_WINDOW)
         finals.append(final)

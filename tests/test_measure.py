@@ -113,3 +113,13 @@ def test_crossing_interpolates():
     assert abs(measure.crossing([0, 1, 2], [3.0, 3.0, 0.0], 1.5) - 1.5) < 1e-12
     with pytest.raises(measure.MeasureError):
         measure.crossing([0, 1, 2], [0.0, 1.0, 2.0], 1.5)
+
+
+def test_next_event_takes_the_first_later_event_in_either_order():
+    assert measure.next_event([5.0, 2.0, 9.0], 2.0, -1.0) == 5.0
+    assert measure.next_event([9.0, 5.0, 2.0], 2.0, -1.0) == 5.0
+
+
+def test_next_event_without_a_later_event_gives_the_default():
+    assert measure.next_event([1.0, 2.0], 3.0, 7.5) == 7.5
+    assert measure.next_event([], 0.0, 7.5) == 7.5
