@@ -149,6 +149,9 @@ reference that arrives with the release is the late-reference case of the biaslo
 switched off with PD to save its current. The benches keep it on through power-down, and a release
 into an ICTL that starts with PD's fall was not run.
 
+The plot below is from the sign-off run of the design before the release's new timer and stops
+(long power-down and 0.1, 1 and 10 us pulses, extracted core); it has not been redrawn for this design.
+
 ![wake-up at x = 6](wakeup_corners.png)
 
 ## Results
