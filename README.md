@@ -28,10 +28,35 @@ A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multi
 
 ## Results
 
+A clean-clone `.ci/run` of c417e86, the design of this commit but for records, with an empty HOME on an
+otherwise idle machine, took 3377 s (56 minutes) and ended SIGNOFF FAIL for gainlaw and SIGNOFF PASS for
+the core. Its worst figures over the corners, every block as schematic and the core extracted:
+
+| row | result | status in that run |
+|---|---|---|
+| error_typical, error_corners | 0.555 dB, 1.165 dB | met |
+| error_mismatch (27 C, 30 samples) | 1.408 dB | met |
+| error_mismatch_hot, error_mismatch_cold | 1.685 dB, 1.798 dB | not met |
+| trim_range, trim_sigma, trim_step | codes within 1 to 62 (46 the highest), 7.37 codes, 1.063 LSB | met |
+| wakeup_time, wakeup_overshoot (x = 6) | 9.447 us, 1.36 dB | met |
+| wakeup at x = 9 | 9.156 us, 0.52 dB | met |
+| wakeup at x = 4.4 | 11.054 us, 3.41 dB | not met |
+| wakeup_settled, wakeup_settled_ends | 0.99998, 1.00386 | met |
+| pd_entry, pd_entry_ends | 1.0015, 1.0 | not met, met |
+| biasloss overshoot, drop, ICTL headroom | 0.67 dB, 0.71 dB, 1.86 V | met |
+| powerdown, supply, startup, stability | 0.042 uA, 775.5 uA, 4.98 us, 3.24% | met |
+| model_agreement, model_ratios, model_mirrors | 0.0118 dB, 0.0897 dB, 0.0098 dB | met |
+| span_50db, bandwidth (stretch) | 6.14 dB, 172.9 kHz | not met |
+
+It failed on two rows outside the pending list: error_mismatch_cold, which the release's new devices
+moved by redrawing every mismatch sample (1.21 dB before), and pd_entry_ends, met at every point, whose
+pending row had to go. Both are mended in `signoff/pending` after that run; the whole run was not
+repeated, so the verdict with them is not shown. The two tables below are from the earlier runs that they name.
+
 Figures from `signoff run signoff/gainlaw.toml` on the design before the release's new timer and
 precharge stops (run in a worktree, not a clean clone, while other jobs shared the machine), except the
 wake-up and PD-entry rows, which come from single-corner wakeup runs of the design of this commit at the
-corners where each was worst (design notes); no whole sign-off run was made on this design. The core
+corners where each was worst (design notes); the whole run of this design is the one above. The core
 is extracted from its layout
 (capacitance only) and every other block as schematic, and the core row from `signoff run
 signoff/core.toml`. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
@@ -142,8 +167,8 @@ run of cea877c, the design before the release's new timer, was stopped after 118
 wake-up runs while other runs shared the machine: eight decks at once run at about a third of their
 own speed here, and each deck holds about 1.1 GB and takes about 70 s to load (Design notes, CI time on a
 shared machine). The transfer, mismatch and wakeup benches now solve with KLU, about a quarter off their
-transient time with the same figures. No `.ci/run` has been made on the design of this commit, so its
-time and verdict are not shown.
+transient time with the same figures. The run of c417e86 above took 56 minutes on the idle machine,
+against the 30 aimed at.
 
 `signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of commit
 d50e32e: SIGNOFF FAIL, with the twelve rows then pending open and its lock, faults and every other check

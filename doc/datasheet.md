@@ -129,8 +129,9 @@ watches VDD: on a slow supply ramp OUT follows the supply up before it settles (
 
 At x = 6 OUT is within 1 dB of its final value 6.8 to 9.5 us after PD falls, with at most 0.82 dB of
 overshoot, and x = 9 takes at most 8.4 us (wakeup bench with pulses of 0.1, 0.5, 1 and 10 us, extracted
-core, runs at ss_hot and ss_cold, the slowest, and ff_cold and ff_hot; the whole sign-off run was not
-made on this design). At x = 4.4, where SQo's result is under 0.5% of its subtraction, OUT takes up to
+core, runs at ss_hot and ss_cold, the slowest, and ff_cold and ff_hot). In the clean-clone run of this
+design at every corner and supply the worst were 9.45 us and 1.36 dB at x = 6, 9.16 us and 0.52 dB at
+x = 9, and 11.05 us and 3.41 dB at x = 4.4 (README, Results). At x = 4.4, where SQo's result is under 0.5% of its subtraction, OUT takes up to
 11.0 us and overshoots up to 3.4 dB at ff_hot, 3.6 V: the NMOS-threshold hold is 1.5 times longer at
 ss_cold than at ff_hot, too long for x = 4.4 at the one and too short at the other. A receiver that
 starts its burst at the low end of the gain law should release PD about 12 us before it needs the
@@ -159,8 +160,12 @@ The plot below is from the sign-off run of the design before the release's new t
 Each row is the worst over the five corners, and over 3.0 and 3.6 V where the row says so, from the
 sign-off run of the design before the release's new timer and precharge stops unless it says otherwise.
 The wake-up and PD-entry rows come from single-corner wakeup runs of the design of this commit at the
-corners where each row was worst (design notes, end of the precharge phase and stop on ua's precharge);
-no whole sign-off run was made on it.
+corners where each row was worst (design notes, end of the precharge phase and stop on ua's precharge).
+The clean-clone `.ci/run` of c417e86 (this design but for records, 56 minutes, SIGNOFF FAIL on
+error_mismatch_cold and a stale pending row, both since listed or removed) read error_mismatch 1.41 dB,
+error_mismatch_hot 1.69 dB, error_mismatch_cold 1.80 dB, trim sigma 7.37 codes, wake-up at x = 6
+9.45 us and 1.36 dB, at x = 9 9.16 us and 0.52 dB, at x = 4.4 11.05 us and 3.41 dB, pd_entry 1.0015,
+the x = 4.4 and 9 entries 1.0, supply 775.5 uA and start-up 4.98 us (README, Results).
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
