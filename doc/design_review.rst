@@ -7,8 +7,9 @@ showed for the first plan, the fix carried into the design, and the bench or
 run that now covers it. A second review added the rows marked R2. Rows 10 to 19
 came from a review of the first whole-macro schematic, 20 to 25 from a review of
 the revised plan, 26 and 27 from slips planted in copies of the schematic,
-28 to 35 from a review of the closed schematic with the drawn core, and 36 and
-37 from slips planted in copies of that design.
+28 to 35 from a review of the closed schematic with the drawn core, 36 and 37
+from slips planted in copies of that design, and 38 from a check of the
+datasheet and README against the recorded runs.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +64,10 @@ the revised plan, 26 and 27 from slips planted in copies of the schematic,
      - Stability row on small ICTL steps, and a step bench for the cell loop.
      - step bench (row stability); squarer step bench
    * - 7
-     - A 10 M ohm source on ICTL moves Iout by 0.7 dB at x = 9, which a bench
-       would charge to the circuit.
-     - serious
+     - A 10 M ohm source on ICTL takes about 0.11 uA at x = 9, where the pin
+       sits at 1.07 to 1.18 V (scaler block bench), and moves Iout by about
+       0.1 dB, which a bench would charge to the circuit.
+     - minor
      - Bench sources of 1 G ohm and 1 pF, and x taken from the measured pin
        current.
      - bench fixture; transfer reads the ICTL pin current
@@ -204,7 +206,9 @@ the revised plan, 26 and 27 from slips planted in copies of the schematic,
        twelve units of the cells' own IB source, on a gate of their own (nm). The
        bias_master bench reads 0.14% of IB (30 samples, tt, schematic), and the
        matching bench's common IB term fell from 0.64% to 0.14%. The worst of 30
-       samples after the trim is 0.98 dB (sign-off run, core extracted).
+       samples after the trim was 0.98 dB in the sign-off run of cea877c and
+       1.41 dB on the samples that the release's devices redrew (clean-clone run
+       of c417e86), core extracted in both.
      - error_mismatch (lock); bias_master and matching benches (matching record,
        attempt 5)
    * - 29
@@ -292,3 +296,10 @@ the revised plan, 26 and 27 from slips planted in copies of the schematic,
      - Taken out (row 32); with ua's stop the release moved by 0.17 us at most
        at x = 4.4, 6 and 9 without it.
      - wakeup rows at x = 4.4, 6 and 9
+   * - 38
+     - Datasheet and README gave the earlier design's results, 0.7 dB for a
+       10 M ohm ICTL source, no flicker noise and an unrecorded short-pulse time.
+     - minor
+     - Figures from the clean-clone run of c417e86; the rest corrected or
+       withdrawn.
+     - datasheet; README

@@ -208,7 +208,7 @@ def plots(runs, typical, ramp, doc):
     axis.axvspan(*model.NOISE_BAND, alpha=0.15)
     axis.set_xlabel("frequency, Hz")
     axis.set_ylabel("output noise, pA/rtHz")
-    axis.set_title(".noise of the macro, tt, 27 C, thermal only")
+    axis.set_title(".noise of the macro, tt, 27 C")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -266,9 +266,8 @@ def report(runs, folder):
         "## Noise",
         "",
         "The output current noise comes from .noise of the whole macro at 27 C (Sparse solver). The",
-        "kit's g5v0d10v5 models carry no flicker noise, so these figures are thermal only. The model",
-        "rejects a negative density, which the kit's fully-on NMOS switches can read; every point here",
-        "is positive.",
+        "figures include the flicker noise of the kit's models. The model rejects a negative density,",
+        "which the kit's fully-on NMOS switches can read; every point here is positive.",
         "",
         "| x | Iout | noise, 30 to 80 kHz | signal to noise |",
         "|---|---|---|---|",

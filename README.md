@@ -30,76 +30,47 @@ A cell with input J and bias IB sinks J^2 / (8 IB) at its output. The bias multi
 
 A clean-clone `.ci/run` of c417e86, the design of this commit but for records, with an empty HOME on an
 otherwise idle machine, took 3377 s (56 minutes) and ended SIGNOFF FAIL for gainlaw and SIGNOFF PASS for
-the core. Its worst figures over the corners, every block as schematic and the core extracted:
-
-| row | result | status in that run |
-|---|---|---|
-| error_typical, error_corners | 0.555 dB, 1.165 dB | met |
-| error_mismatch (27 C, 30 samples) | 1.408 dB | met |
-| error_mismatch_hot, error_mismatch_cold | 1.685 dB, 1.798 dB | not met |
-| trim_range, trim_sigma, trim_step | codes within 1 to 62 (46 the highest), 7.37 codes, 1.063 LSB | met |
-| wakeup_time, wakeup_overshoot (x = 6) | 9.447 us, 1.36 dB | met |
-| wakeup at x = 9 | 9.156 us, 0.52 dB | met |
-| wakeup at x = 4.4 | 11.054 us, 3.41 dB | not met |
-| wakeup_settled, wakeup_settled_ends | 0.99998, 1.00386 | met |
-| pd_entry, pd_entry_ends | 1.0015, 1.0 | not met, met |
-| biasloss overshoot, drop, ICTL headroom | 0.67 dB, 0.71 dB, 1.86 V | met |
-| powerdown, supply, startup, stability | 0.042 uA, 775.5 uA, 4.98 us, 3.24% | met |
-| model_agreement, model_ratios, model_mirrors | 0.0118 dB, 0.0897 dB, 0.0098 dB | met |
-| span_50db, bandwidth (stretch) | 6.14 dB, 172.9 kHz | not met |
-
-It failed on two rows outside the pending list: error_mismatch_cold, which the release's new devices
-moved by redrawing every mismatch sample (1.21 dB before), and pd_entry_ends, met at every point, whose
-pending row had to go. Both are mended in `signoff/pending` after that run; the whole run was not
-repeated, so the verdict with them is not shown. The two tables below are from the earlier runs that they name.
-
-Figures from `signoff run signoff/gainlaw.toml` on the design before the release's new timer and
-precharge stops (run in a worktree, not a clean clone, while other jobs shared the machine), except the
-wake-up and PD-entry rows, which come from single-corner wakeup runs of the design of this commit at the
-corners where each was worst (design notes); the whole run of this design is the one above. The core
-is extracted from its layout
-(capacitance only) and every other block as schematic, and the core row from `signoff run
-signoff/core.toml`. Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
-ss_hot (3.0 V, 125 C), ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), and where the row says so at
-3.0 and 3.6 V at every corner, or at tt where the specification names it alone.
-
-| row | specification | result | where | status |
-|---|---|---|---|---|
-| error, x 4.4 to 9, trim at mid-code, typical | within 1.0 dB | 0.56 dB | tt | met |
-| error at every corner and supply, typical code | within 1.5 dB | 1.16 dB | ss_hot, 3.0 V | met |
-| error after one-point trim, 30 mismatch samples | within 1.5 dB | 0.98 dB | tt, sample 19 | met |
-| wake-up to within 1 dB, x = 6, long and short power-downs | 10 us or less | 9.45 us | ss_cold, 3.0 V (single-corner runs) | met where run |
-| wake-up overshoot, x = 6 | under 2 dB | 0.82 dB | ss_hot, 3.6 V (single-corner runs) | met where run |
-| power-down supply current | 1 uA or less | 0.044 uA | ff_hot | met |
-| supply current at x = 9 | 0.8 mA or less | 0.775 mA | tt | met |
-| start-up after a 10 us VDD ramp, zero state and a 100 us ramp | 10 us or less | 3.68 us | ss_hot | met |
-| overshoot on small ICTL steps (stability) | 10% or less | 3.4% | ff_hot | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.012 dB | ss_hot | met |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.16 dB | ff_hot, 3.0 V | not met |
-| control bandwidth at x = 6 (stretch) | 500 kHz or more | 173 kHz | tt | not met |
-| drawn core's square law, each squarer (core configuration) | within 2% | 1.11% | ff_hot | met |
-
-The project's own rows:
+the core, whose checks include the drawn core's square law (core_law). Every figure below is from that
+run, with the core extracted from its layout (capacitance only) and every other block as schematic.
+Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C),
+ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), at 3.0 and 3.6 V at every corner where the row says
+so, or at tt where the specification names it alone. The run's record names the corner only for the
+rows in `signoff/pending`.
 
 | row | limit | result | status |
 |---|---|---|---|
-| mismatch at 125 C and -40 C with the 27 C code | within 1.5 dB | 1.62 and 1.21 dB | 125 C not met, -40 C met |
-| trim code range and spread | 1 to 62, sigma 8 codes | 22 to 45, sigma 6.53 | met |
-| largest step between neighbouring codes | 2 LSB | 1.08 LSB | met |
-| wake-up at x = 9 | 10 us, 2 dB | 8.43 us, 0.01 dB at ss_hot, 3.6 V (single-corner run) | met where run |
-| wake-up at x = 4.4 | 10 us, 2 dB | 11.03 us and 3.36 dB at ff_hot, 3.6 V; 10.86 us at ss_cold, 3.0 V (single-corner runs) | not met |
-| settled current against the held value, x = 6, 4.4 and 9 | within 0.2 dB | 1.0049 (0.042 dB) at ss_hot, 3.0 V, x = 4.4 | met |
-| OUT after PD rises against before, x = 6, 4.4 and 9 | 1.0 | 1.0015 at ss_cold, 3.0 V, x = 6 (single-corner run) | not met |
-| bias loss: overshoot, ICTL pin below VDD | 2 dB, 0 V | 0.60 dB, 1.86 V | met |
-| bias loss: OUT while IREF is away, x = 6 | 2 dB | 0.74 dB at ss_hot | met |
-| model's mirror-ratio term, x 4.4 to 9, every corner | within 0.10 dB | 0.090 dB at ss_hot | met |
-| model's term for the summing and output mirrors alone, every corner | within 0.10 dB | 0.010 dB at ss_hot | met |
+| error_typical (x 4.4 to 9, trim at mid-code, tt) | within 1.0 dB | 0.555 dB | met |
+| error_corners (every corner, 3.0 and 3.6 V) | within 1.5 dB | 1.165 dB | met |
+| error_mismatch (one-point trim, 30 samples, 27 C) | within 1.5 dB | 1.408 dB | met |
+| error_mismatch_hot (125 C with the 27 C code) | within 1.5 dB | 1.685 dB, 1 sample outside | not met |
+| error_mismatch_cold (-40 C with the 27 C code) | within 1.5 dB | 1.798 dB, 3 samples outside | not met |
+| trim_range, trim_sigma, trim_step | 1 to 62, 8 codes, 2 LSB | inside (46 the highest), 7.37 codes, 1.063 LSB | met |
+| wakeup_time, wakeup_overshoot (x = 6) | 10 us, 2 dB | 9.447 us, 1.36 dB | met |
+| wakeup_time_x9, wakeup_overshoot_x9 | 10 us, 2 dB | 9.156 us, 0.52 dB | met |
+| wakeup_time_x44, wakeup_overshoot_x44 | 10 us, 2 dB | 11.054 us (ss_cold, 3.6 V), 3.41 dB (ff_hot, 3.6 V) | not met |
+| wakeup_settled, wakeup_settled_ends | 0.977 to 1.023 | 0.99998, 1.00386 | met |
+| pd_entry, pd_entry_ends | 1.0 | 1.0015 (ss_cold, 3.0 V), 1.0 | not met, met |
+| biasloss_overshoot, biasloss_drop, biasloss_ictl | 2 dB, 2 dB, 0 V | 0.67 dB, 0.71 dB, 1.86 V | met |
+| powerdown_current, supply_current (x = 9, tt) | 1 uA, 800 uA | 0.042 uA, 775.5 uA | met |
+| startup (10 us VDD ramp, zero state and a 100 us ramp) | 10 us | 4.98 us | met |
+| stability | 10% | 3.24% | met |
+| model_agreement, model_ratios, model_mirrors | 0.25 dB, 0.10 dB, 0.10 dB | 0.0118 dB, 0.0897 dB, 0.0098 dB | met |
+| span_50db (stretch) | within 1.5 dB | 6.14 dB | not met |
+| bandwidth (stretch, tt) | 500 kHz | 172.9 kHz | not met |
 
-The mismatch row is met since the bias master was resized (Matching record, attempt 5): every IB is a
-copy of one master, whose common error Iout follows as IB^-7 at the top of the span, and it fell from
-0.64 to 0.14% sigma. The trim DAC's 12 nA step covers four sigma of SQo's offset. The 125 C row misses
-by one sample, the x = 4.4 wake-up and PD-entry rows as before; each is in `signoff/pending` with its
-cause.
+The start-up figure holds for IREF and ICTL sources that follow VDD during the ramp: the start-up
+bench's sources can drive their pins up to 0.3 V above VDD. A source that stops below its own supply,
+such as a PMOS mirror output on the receiver's supply, starts the macro later.
+
+The run failed on two rows outside the pending list: error_mismatch_cold, which the release's new
+devices moved by redrawing every mismatch sample, and pd_entry_ends, met at every point, whose pending
+row had to go. Both were mended in `signoff/pending` after that run.
+
+The 27 C mismatch row is met since the bias master was resized (Matching record, attempt 5): every IB
+is a copy of one master, whose common error Iout follows as IB^-7 at the top of the span, and it fell
+from 0.64 to 0.14% sigma. The trim DAC's 12 nA step covers four sigma of SQo's offset. A code trimmed
+once at 27 C and held leaves one sample outside the limit at 125 C and three at -40 C. These rows and
+the x = 4.4 wake-up and x = 6 PD-entry rows are in `signoff/pending` with their causes.
 
 The drawn core is about 723 by 940 um (layout/core.tcl's summary, 0.68 mm^2 in its bounding box), with
 ua's precharge stop in and the d2 precharge sinks out; it passes Magic's DRC and the kit's KLayout deck
@@ -173,7 +144,7 @@ against the 30 aimed at.
 `signoff run signoff/gainlaw.toml --release` was run once, on a clean clone of the design of commit
 d50e32e: SIGNOFF FAIL, with the twelve rows then pending open and its lock, faults and every other check
 passed. It was not run again. The rows that stand open now are the five rows of `signoff/pending`
-(error_mismatch_hot, wakeup_time_x44, wakeup_overshoot_x44, pd_entry, pd_entry_ends), each with its
+(error_mismatch_hot, error_mismatch_cold, wakeup_time_x44, wakeup_overshoot_x44, pd_entry), each with its
 figure and cause, and beside them the parts not built: supply supervision, the bias window, the rows
 startup_peak, supply_dip and bias_partial, and the bias block's start-up device. None of them has out_of_reach in the lock, which only the lock's owner sets, so no
 release can be cut. `signoff run signoff/core.toml --release` ends SIGNOFF PASS.

@@ -12,14 +12,14 @@ The output is dB-linear over 40 dB, from 1 uA at x = 4.4 to 100 uA at x = 9, at 
 between bursts, and carries a six-bit trim of its output squarer's offset.
 
 Every figure in this sheet names the run that made it and says whether it comes from the schematic,
-the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml` on the design
-as committed, run by `.ci/run` on a clean clone, with the core extracted from its layout (capacitance
-only) and the other blocks as schematic. The transistor figures are from ngspice 45 with the SKY130
-models under `$PDK_ROOT`. The figures of this commit come from one `signoff run
-signoff/gainlaw.toml` on its design in a worktree (not a clean clone), and `make datasheet` drew the
-transfer, mismatch and wake-up plots from that run. The samples are drawn in the order of the
-netlist's devices, so the resized bias block redrew every sample against the runs before; 30 samples
-resolve a worst-of-30 figure to about 0.2 dB.
+the extracted core or the model. "Sign-off run" means `signoff run signoff/gainlaw.toml`, with the core
+extracted from its layout (capacitance only) and the other blocks as schematic, and "clean-clone run"
+the sign-off run inside a clean-clone `.ci/run` of c417e86, the design of this sheet but for its
+records. The transistor figures are from ngspice 45 with the SKY130 models under `$PDK_ROOT`. The
+Results table and the wake-up and trim figures come from the clean-clone run. `make datasheet` drew the
+transfer, mismatch and wake-up plots from the sign-off run of cea877c, the design before the release's
+new timer and precharge stops, run in a worktree. The release's new devices redrew every mismatch
+sample between the two runs, and 30 samples resolve a worst-of-30 figure to about 0.2 dB.
 
 ## How it works
 
@@ -68,7 +68,7 @@ a replica at zero input, whose offset the trim sets.
 | supply | 3.0 to 3.6 V |
 | temperature | −40 to 125 °C |
 | IREF | 10 uA, source resistance 1 GΩ or more |
-| ICTL | 0 to 90 uA, source resistance 1 GΩ or more (10 MΩ alone moves Iout by 0.7 dB at x = 9) |
+| ICTL | 0 to 90 uA, source resistance 1 GΩ or more |
 | OUT load | NMOS diode, 0 to 1.5 V |
 
 The sign-off corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, −40 °C), ss_hot (3.0 V, 125 °C), ff_hot
@@ -88,12 +88,13 @@ does not wait for the reference to charge it.
 ![transfer at every corner](transfer_corners.png)
 
 The error against 100 uA e^(x − 9) at tt is −0.47 to +0.56 dB over the 40 dB span with the trim at
-mid-code (sign-off run, extracted core; −0.49 dB at 3.0 V, +0.57 dB at 3.6 V). Its shape is the
-polynomial's own set by the output gain and tilted by the linear term, which is 2% above the
-least-squares one. Over every corner and supply it runs from −1.16 dB (ss_hot, 3.0 V) to +0.87 dB
-(ff_cold, 3.6 V) in the same run. The spread comes mostly from the square-law factor of the cells,
-which at 125 °C leaves each squarer's output 1 to 2% under its typical value, and, at ss_hot and 3.0 V,
-about 0.2 dB from cascode-gate sources inside the cells that are short of saturation at mid span.
+mid-code (sign-off run of cea877c, whose transfer chain is the one of this design, extracted core;
+−0.49 dB at 3.0 V, +0.57 dB at 3.6 V). Its shape is the polynomial's own set by the output gain and
+tilted by the linear term, which is 2% above the least-squares one. Over every corner and supply it
+runs from −1.16 dB (ss_hot, 3.0 V) to +0.87 dB (ff_cold, 3.6 V) in the same run. The spread comes
+mostly from the square-law factor of the cells, which at 125 °C leaves each squarer's output 1 to 2%
+under its typical value, and, at ss_hot and 3.0 V, about 0.2 dB from cascode-gate sources inside the
+cells that are short of saturation at mid span.
 
 ![transfer at tt](transfer_tt.png)
 
@@ -103,11 +104,11 @@ The trim adds or removes a current of 12.1 nA per code at SQo's output, over −
 bench trimdac at tt, schematic), which covers ±4.4 sigma of SQo's 87 nA offset and moves Iout most at
 the low end of the span. The receiver trims once, at x = 4.4 (Ictl = 44 uA) and 27 °C: it steps the
 code until Iout is nearest 1.00 uA · 10^(−0.15/20), the design's own error there at mid-code (transfer
-bench at tt, extracted core), and stores the code. Over 30 mismatch samples the chosen code ran from
-22 to 45 with a sigma of 6.53 codes, and the largest step between neighbouring codes was 1.08 LSB
-(sign-off run, mismatch bench, extracted core). One code moves Iout by 0.78 to 0.91 dB at x = 4.4, so
-the trim leaves up to 0.45 dB there. That residue is a current at SQo's output and falls as 1/Iout
-along the span, to about 0.01 dB at x = 8, where the worst samples peak.
+bench at tt, extracted core), and stores the code. Over 30 mismatch samples every chosen code was inside
+1 to 62, 46 the highest, with a sigma of 7.37 codes, and the largest step between neighbouring codes
+was 1.063 LSB (clean-clone run, mismatch bench, extracted core). One code moves Iout by 0.78 to
+0.91 dB at x = 4.4, so the trim leaves up to 0.45 dB there. That residue is a current at SQo's output
+and falls as 1/Iout along the span, to about 0.01 dB at x = 8, where the worst samples peak.
 
 The DAC's step follows SQo's offset over temperature in part: it moves ×1.22 at −40 °C and ×0.82 at
 125 °C (block bench trimdac), against ×1.17 and ×0.83 for SQo's offset, which the hot and cold mismatch
@@ -127,16 +128,19 @@ the hold, so OUT stays held until the bias returns. The loss sense trips when th
 about 27 to 70% of its value over the corners, so a partial loss of IREF is not seen, and nothing
 watches VDD: on a slow supply ramp OUT follows the supply up before it settles (Results).
 
-At x = 6 OUT is within 1 dB of its final value 6.8 to 9.5 us after PD falls, with at most 0.82 dB of
-overshoot, and x = 9 takes at most 8.4 us (wakeup bench with pulses of 0.1, 0.5, 1 and 10 us, extracted
-core, runs at ss_hot and ss_cold, the slowest, and ff_cold and ff_hot). In the clean-clone run of this
-design at every corner and supply the worst were 9.45 us and 1.36 dB at x = 6, 9.16 us and 0.52 dB at
-x = 9, and 11.05 us and 3.41 dB at x = 4.4 (README, Results). At x = 4.4, where SQo's result is under 0.5% of its subtraction, OUT takes up to
-11.0 us and overshoots up to 3.4 dB at ff_hot, 3.6 V: the NMOS-threshold hold is 1.5 times longer at
-ss_cold than at ff_hot, too long for x = 4.4 at the one and too short at the other. A receiver that
-starts its burst at the low end of the gain law should release PD about 12 us before it needs the
-output. A PD pulse shorter than about 0.7 us starts the dump but never powers the chain down, so OUT
-comes back within 0.3 us.
+At x = 6 OUT is within 1 dB of its final value at most 9.45 us after PD falls, with at most 1.36 dB of
+overshoot, and x = 9 takes at most 9.16 us with 0.52 dB (clean-clone run, wakeup bench with a long
+power-down and pulses of 0.1, 0.5, 1 and 10 us, extracted core, every corner at 3.0 and 3.6 V). At
+x = 4.4, where SQo's result is under 0.5% of its subtraction, OUT takes up to 11.05 us (ss_cold, 3.6 V)
+and overshoots up to 3.41 dB (ff_hot, 3.6 V) in the same run, since the NMOS-threshold hold is 1.5 times
+longer at ss_cold than at ff_hot, too long for x = 4.4 at the one and too short at the other. A receiver
+that starts its burst at the low end of the gain law should release PD about 12 us before it needs the
+output.
+
+A PD pulse shorter than pd's delay (0.70 to 0.77 us) starts the dump but never powers the chain down,
+so the release after it has no precharge and no hold. That release is one of the four pulses of the
+wakeup bench, so the figures above bound it, but its own time to within 1 dB was not recorded. A
+receiver should allow the full wake-up time after a PD pulse of any length.
 
 ### Pins in power-down
 
@@ -157,54 +161,54 @@ The plot below is from the sign-off run of the design before the release's new t
 
 ## Results
 
-Each row is the worst over the five corners, and over 3.0 and 3.6 V where the row says so, from the
-sign-off run of the design before the release's new timer and precharge stops unless it says otherwise.
-The wake-up and PD-entry rows come from single-corner wakeup runs of the design of this commit at the
-corners where each row was worst (design notes, end of the precharge phase and stop on ua's precharge).
-The clean-clone `.ci/run` of c417e86 (this design but for records, 56 minutes, SIGNOFF FAIL on
-error_mismatch_cold and a stale pending row, both since listed or removed) read error_mismatch 1.41 dB,
-error_mismatch_hot 1.69 dB, error_mismatch_cold 1.80 dB, trim sigma 7.37 codes, wake-up at x = 6
-9.45 us and 1.36 dB, at x = 9 9.16 us and 0.52 dB, at x = 4.4 11.05 us and 3.41 dB, pd_entry 1.0015,
-the x = 4.4 and 9 entries 1.0, supply 775.5 uA and start-up 4.98 us (README, Results).
+Each row is the worst over the five corners, and over 3.0 and 3.6 V where the row says so, in the
+clean-clone run (56 minutes with an empty HOME on an otherwise idle machine). That run ended SIGNOFF
+FAIL on error_mismatch_cold, then missing from the pending list, and on a pending row under which
+nothing failed; the pending list was brought to the run afterwards. Its record names the corner of a
+row only where the row is judged at one corner or stands in the pending list, so the other rows give
+"every corner".
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
-| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.56 dB | tt | extracted core | met |
-| error at every corner and supply | within 1.5 dB | 1.16 dB | ss_hot, 3.0 V | extracted core | met |
-| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 0.98 dB | tt | extracted core | met |
-| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.62 dB | tt | extracted core | not met |
-| the same at −40 °C with the 27 °C code | within 1.5 dB | 1.21 dB | tt | extracted core | met |
-| trim code range | 1 to 62 | 22 to 45 | tt, 30 samples | extracted core | met |
-| trim code sigma | 8 codes | 6.53 codes | tt, 30 samples | extracted core | met |
-| largest step between codes | 2 LSB | 1.08 LSB | tt, 30 samples | extracted core | met |
-| wake-up to within 1 dB, x = 6 | 10 us | 9.45 us | ss_cold, 3.0 V | extracted core, single-corner runs | met where run |
-| wake-up overshoot, x = 6 | 2 dB | 0.82 dB | ss_hot, 3.6 V | extracted core, single-corner runs | met where run |
-| wake-up at x = 9 | 10 us, 2 dB | 8.43 us, 0.01 dB | ss_hot, 3.6 V | extracted core, single-corner run | met where run |
-| wake-up at x = 4.4 | 10 us, 2 dB | 11.03 us, 3.36 dB | ff_hot, 3.6 V | extracted core, single-corner runs | not met |
-| settled current after release, x = 6 | within 0.2 dB | 0.99999 of the held value | ff_hot, 3.0 V | extracted core | met |
-| settled current after release, x = 4.4 and 9 | within 0.2 dB | 1.0049 of the held value (0.042 dB) | ss_hot, 3.0 V, x = 4.4 | extracted core | met |
-| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core, single-corner run | not met |
-| the same at x = 4.4 and 9 | 1.0 | 1.0001 | ff_hot, 3.6 V, x = 4.4 | extracted core, single-corner run | not met |
-| bias loss: overshoot | 2 dB | 0.60 dB | ss_cold | extracted core | met |
-| bias loss: OUT while IREF is away | 2 dB | 0.74 dB | ss_hot | extracted core | met |
-| bias loss: ICTL pin below VDD | 0 V or more | 1.86 V | ss_cold | extracted core | met |
-| power-down supply current | 1 uA | 0.044 uA | ff_hot | extracted core | met |
-| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.775 mA | tt | extracted core | met |
-| start-up after a VDD ramp | 10 us | 3.68 us | ss_hot | extracted core | met |
-| overshoot on small ICTL steps | 10% | 3.4% | ff_hot | extracted core | met |
-| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.012 dB | ss_hot | model and extracted core | met |
-| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.090 dB | ss_hot | model from the extracted core | met |
-| model's term for the summing and output mirrors | within 0.10 dB | 0.010 dB | ss_hot | model from the extracted core | met |
-| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.16 dB | ff_hot, 3.0 V | extracted core | not met |
-| control bandwidth at x = 6 (stretch) | 500 kHz | 173 kHz | tt | extracted core | not met |
-| drawn core's square law (core configuration) | within 2% | 1.11% | ff_hot | extracted core | met |
+| error, x 4.4 to 9, mid-code, typical | within 1.0 dB | 0.555 dB | tt | extracted core | met |
+| error at every corner and supply | within 1.5 dB | 1.165 dB | every corner, 3.0 and 3.6 V | extracted core | met |
+| error after one-point trim, 30 samples, 27 °C | within 1.5 dB | 1.41 dB | tt | extracted core | met |
+| the same at 125 °C with the 27 °C code | within 1.5 dB | 1.69 dB, 1 sample outside | tt, sample 17 | extracted core | not met |
+| the same at −40 °C with the 27 °C code | within 1.5 dB | 1.80 dB, 3 samples outside | tt, sample 21 | extracted core | not met |
+| trim code range | 1 to 62 | inside, 46 the highest | tt, 30 samples | extracted core | met |
+| trim code sigma | 8 codes | 7.37 codes | tt, 30 samples | extracted core | met |
+| largest step between codes | 2 LSB | 1.063 LSB | tt, 30 samples | extracted core | met |
+| wake-up to within 1 dB, x = 6 | 10 us | 9.45 us | every corner, 3.0 and 3.6 V | extracted core | met |
+| wake-up overshoot, x = 6 | 2 dB | 1.36 dB | every corner, 3.0 and 3.6 V | extracted core | met |
+| wake-up at x = 9 | 10 us, 2 dB | 9.16 us, 0.52 dB | every corner, 3.0 and 3.6 V | extracted core | met |
+| wake-up at x = 4.4 | 10 us, 2 dB | 11.05 us (ss_cold), 3.41 dB (ff_hot) | 3.6 V | extracted core | not met |
+| settled current after release, x = 6 | within 0.2 dB | 0.99998 of the held value | every corner, 3.0 and 3.6 V | extracted core | met |
+| settled current after release, x = 4.4 and 9 | within 0.2 dB | 1.00386 of the held value (0.033 dB) | every corner, 3.0 and 3.6 V | extracted core | met |
+| OUT after PD rises against before, x = 6 | 1.0 | 1.0015 | ss_cold, 3.0 V | extracted core | not met |
+| the same at x = 4.4 and 9 | 1.0 | 1.0 | every corner, 3.0 and 3.6 V | extracted core | met |
+| bias loss: overshoot | 2 dB | 0.67 dB | every corner | extracted core | met |
+| bias loss: OUT while IREF is away | 2 dB | 0.71 dB | every corner | extracted core | met |
+| bias loss: ICTL pin below VDD | 0 V or more | 1.86 V | every corner | extracted core | met |
+| power-down supply current | 1 uA | 0.042 uA | every corner | extracted core | met |
+| supply current at x = 9, 3.3 V, 27 °C | 0.8 mA | 0.7755 mA | tt | extracted core | met |
+| start-up after a VDD ramp (IREF and ICTL sources that follow VDD during the ramp; a source that stops below its supply starts it later) | 10 us | 4.98 us | every corner | extracted core | met |
+| overshoot on small ICTL steps | 10% | 3.24% | every corner | extracted core | met |
+| model against transistors, x 4.4 to 9 | within 0.25 dB | 0.0118 dB | every corner | model and extracted core | met |
+| model's mirror-ratio term, x 4.4 to 9 | within 0.10 dB | 0.0897 dB | every corner | model from the extracted core | met |
+| model's term for the summing and output mirrors | within 0.10 dB | 0.0098 dB | every corner | model from the extracted core | met |
+| 50 dB span, x 3.24 to 9 (stretch) | within 1.5 dB | 6.14 dB | every corner, 3.0 and 3.6 V | extracted core | not met |
+| control bandwidth at x = 6 (stretch) | 500 kHz | 172.9 kHz | tt | extracted core | not met |
+| drawn core's square law (core configuration) | within 2% | signoff/core.toml ended SIGNOFF PASS in the same `.ci/run`; its figure was not kept | every corner | extracted core | met |
 
 The rows not met are listed with their causes in the pending list of the project
 (`signoff/pending`). The 27 °C mismatch row is met since the bias master was resized: every IB is a
 copy of one master, and its common error, which Iout follows as IB^-7 at the top of the span and which
 the one-point trim does not see, fell from 0.64 to 0.14% sigma (matching record, attempt 5). The law
-was then recentred, with the output gain 1% lower, which moves every sample at 125 °C 0.09 dB down and
-leaves one of them at −1.62 dB. The x = 4.4 wake-up and the PD-entry rows miss as before.
+was then recentred, with the output gain 1% lower, which moves every sample at 125 °C 0.09 dB down. A
+code trimmed once at 27 °C and held does not keep every sample within 1.5 dB at 125 °C or at −40 °C.
+
+The plot below is from the sign-off run of cea877c, on samples drawn before the release's new devices,
+and has not been redrawn for this design.
 
 ![mismatch samples after trim](mismatch_samples.png)
 
@@ -303,7 +307,7 @@ figures are in the model record, section Mismatch (`make model`, tt, core extrac
 ## Noise
 
 Output current noise from .noise of the whole macro at tt, 27 °C, with the core extracted (model bench,
-`make model`). The g5v0d10v5 models carry no flicker noise, so every figure here is thermal only.
+`make model`). The figures include the flicker noise of the kit's models.
 
 | x | Iout | noise, 30 to 80 kHz | signal to noise |
 |---|---|---|---|

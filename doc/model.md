@@ -37,9 +37,8 @@ the exact law.
 ## Noise
 
 The output current noise comes from .noise of the whole macro at 27 C (Sparse solver). The
-kit's g5v0d10v5 models carry no flicker noise, so these figures are thermal only. The model
-rejects a negative density, which the kit's fully-on NMOS switches can read; every point here
-is positive.
+figures include the flicker noise of the kit's models. The model rejects a negative density,
+which the kit's fully-on NMOS switches can read; every point here is positive.
 
 | x | Iout | noise, 30 to 80 kHz | signal to noise |
 |---|---|---|---|
