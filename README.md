@@ -34,7 +34,7 @@ the core, whose checks include the drawn core's square law (core_law). Every fig
 run, with the core extracted from its layout (capacitance only) and every other block as schematic.
 Each row is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C),
 ff_hot (3.6 V, 125 C) and ff_cold (3.6 V, -40 C), at 3.0 and 3.6 V at every corner where the row says
-so, or at tt where the specification names it alone. The run's record names the corner only for the
+so, or at tt where the specification names it alone. The corner was kept from that run only for the
 rows in `signoff/pending`.
 
 | row | limit | result | status |

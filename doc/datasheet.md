@@ -138,9 +138,9 @@ that starts its burst at the low end of the gain law should release PD about 12 
 output.
 
 A PD pulse shorter than pd's delay (0.70 to 0.77 us) starts the dump but never powers the chain down,
-so the release after it has no precharge and no hold. That release is one of the four pulses of the
-wakeup bench, so the figures above bound it, but its own time to within 1 dB was not recorded. A
-receiver should allow the full wake-up time after a PD pulse of any length.
+so the release after it has no precharge and no hold. The wakeup bench's 0.5 us pulse ends in such a
+release, and the figures above, the worst of every release, bound it, but its own time to within 1 dB
+was not recorded. A receiver should allow the full wake-up time after a PD pulse of any length.
 
 ### Pins in power-down
 
@@ -164,9 +164,9 @@ The plot below is from the sign-off run of the design before the release's new t
 Each row is the worst over the five corners, and over 3.0 and 3.6 V where the row says so, in the
 clean-clone run (56 minutes with an empty HOME on an otherwise idle machine). That run ended SIGNOFF
 FAIL on error_mismatch_cold, then missing from the pending list, and on a pending row under which
-nothing failed; the pending list was brought to the run afterwards. Its record names the corner of a
-row only where the row is judged at one corner or stands in the pending list, so the other rows give
-"every corner".
+nothing failed; the pending list was brought to the run afterwards. The corner of a row was kept from
+that run only where the row is judged at one corner or stands in the pending list, so the other rows
+give "every corner".
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
